@@ -60,7 +60,7 @@ XMn qn vn vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 $ two sink fingers, 6.25
 XM7 p7 vp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 $ two xm3 fingers, 12.5 ua
 XM7c vb vp p7 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 $ two xm3c fingers
 XMbc vb vcn qb vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 $ two cascode fingers
-XMb qb vb vss vss sky130_fd_pr__nfet_01v8 W=16.5 L=2 nf=2 $ 16 um times 1.03, with the trims of the ibo sink sets ibo to i_b/gamma
+XMb qb vb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 $ two xmn fingers, 12.5 ua
 
 * fixed sink reference
 XM9 p9 vp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 $ one xm3 finger, 6.25 ua
@@ -96,23 +96,40 @@ XMb3c isqb vcn qb3 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 $ own cascode
 XMb4 qb4 vns vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 $ unit, range switched
 XMb4c isqb vcn qb4 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 $ own cascode
 
-* the range trims of the ibo sink differ by 1.6 %, which leaves the ibo ratio between ranges
-* at 3.95, inside the 3 % that the ratio allows.
+* the ibo units are trimmed to the inverse of the path gain simulated at tt, 0.96 of i_b/4 in the
+* low range and 0.96 in the high range, with the ibo ratio between ranges at 4.02. these trims
+* stand for the squarers' gamma at tt and do not follow it over the corners.
 * ibo sink
-XMo1 qo1 vb vss vss sky130_fd_pr__nfet_01v8 W=32.55 L=2 nf=4 $ unit, i_u/gamma, always on; 1.7 % wide for the low range gain simulated at tt
+XMo1 qo1 vb vss vss sky130_fd_pr__nfet_01v8 W=30.62 L=2 nf=4 $ unit, always on, sets the low range alone, 0.957 of 32
 XMo1c ibo vcn qo1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 $ own cascode, same drain in both ranges
-XMo2 qo2 vbs vss vss sky130_fd_pr__nfet_01v8 W=32.03 L=2 nf=4 $ unit, range switched; 0.1 % wide for the high range gain simulated at tt
+XMo2 qo2 vbs vss vss sky130_fd_pr__nfet_01v8 W=30.78 L=2 nf=4 $ unit, range switched, 0.962 of 32
 XMo2c ibo vcn qo2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 $ own cascode
-XMo3 qo3 vbs vss vss sky130_fd_pr__nfet_01v8 W=32.03 L=2 nf=4 $ unit, range switched; 0.1 % wide for the high range gain simulated at tt
+XMo3 qo3 vbs vss vss sky130_fd_pr__nfet_01v8 W=30.78 L=2 nf=4 $ unit, range switched
 XMo3c ibo vcn qo3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 $ own cascode
-XMo4 qo4 vbs vss vss sky130_fd_pr__nfet_01v8 W=32.03 L=2 nf=4 $ unit, range switched; 0.1 % wide for the high range gain simulated at tt
+XMo4 qo4 vbs vss vss sky130_fd_pr__nfet_01v8 W=30.78 L=2 nf=4 $ unit, range switched
 XMo4c ibo vcn qo4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 $ own cascode
 
-* fixed sinks
-XMx qx vf vss vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=3 $ 0.8 i_u, 20 ua, fingers wide enough to ignore narrow width
-XMxc icx vcn qx vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 $ three cascode fingers
-XMg qg vf vss vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=3 $ 0.8 i_u, 20 ua, fingers wide enough to ignore narrow width
-XMgc icg vcn qg vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 $ three cascode fingers
+* the conveyor biases halve in the low range, so their standing currents and zero-input residues
+* shrink with full scale. a quarter left the g conveyor's top and bottom copies 2 % apart in gain.
+* conveyor bias sinks
+XMx1 qx1 vn vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 $ unit, 5 ua, always on
+XMx1c icx vcn qx1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ own cascode, as the squarer sink units
+XMx2 qx2 vn vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 $ unit, always on
+XMx2c icx vcn qx2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ own cascode
+XMx3 qx3 vns vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 $ unit, range switched
+XMx3c icx vcn qx3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ own cascode
+XMx4 qx4 vns vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 $ unit, range switched
+XMx4c icx vcn qx4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ own cascode
+XMg1 qg1 vn vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 $ unit, 5 ua, always on
+XMg1c icg vcn qg1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ own cascode
+XMg2 qg2 vn vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 $ unit, always on
+XMg2c icg vcn qg2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ own cascode
+XMg3 qg3 vns vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 $ unit, range switched
+XMg3c icg vcn qg3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ own cascode
+XMg4 qg4 vns vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 $ unit, range switched
+XMg4c icg vcn qg4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ own cascode
+
+* output bias sink
 XMm qm vf vss vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=3 $ 0.8 i_u, 20 ua, fingers wide enough to ignore narrow width
 XMmc iom vcn qm vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 $ three cascode fingers
 

@@ -4,7 +4,7 @@ XPI iom iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 $ pin diode, 20 uA,
 XP1 nb iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 $ copy of xpi into the nfet bias diode
 XN1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 $ nfet bias diode, 20 uA
 XNV vb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 $ copy of xn1 through xd
-XD vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.5 nf=1 $ dense diode, holds the sum nodes about 0.7 V under vdd through xmca
+XD vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1.5 nf=1 $ holds the sum nodes about 0.57 V under vdd through xmca, so the squarer cascodes stay saturated
 XP2 vcn iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 $ half of xpi, feeds the nfet cascode bias
 XK vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 $ long diode, keeps the mirror units 0.1 V out of triode at full scale, ss_cold
 XNE vcp nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 $ half of xn1, pulls the pfet cascode bias
@@ -17,7 +17,7 @@ XE vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 $ regular diode, one vt
 XQPA pa fa vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=0.5 nf=18 $ sum source, vov about 0.2 V at 2 ib
 XQPCA suma vcp pa vdd sky130_fd_pr__pfet_01v8_lvt W=90 L=0.5 nf=18 $ cascode, same density as the copies
 XMCA fa vb suma suma sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 $ fvf sense, weak inversion at 10 uA, well on its source
-XNFA fa nb vss vss sky130_fd_pr__nfet_01v8 W=0.988 L=2 nf=1 $ fvf sink, half of xn1 less 1.2 %
+XNFA fa nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 $ fvf sink, half of xn1
 XLEADA fa suma sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 0.5 pf mim, zero near the suma pole
 * pickup b
 XQPB pb fb vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=0.5 nf=18 $ matched to xqpa

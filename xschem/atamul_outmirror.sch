@@ -52,7 +52,7 @@ C {lab_pin.sym} 1100 50 3 0 {name=l15 lab=vss}
 N 1100 0 1120 0 {lab=vss}
 C {lab_pin.sym} 1120 0 2 0 {name=l16 lab=vss}
 T {copy of xn1 through xd} 1020 70 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=D model=pfet_01v8_lvt spiceprefix=X W=2 L=1.5 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=D model=pfet_01v8_lvt spiceprefix=X W=4 L=1.5 nf=1 mult=1}
 N 1460 30 1460 50 {lab=vb}
 C {lab_pin.sym} 1460 50 3 0 {name=l17 lab=vb}
 N 1420 0 1400 0 {lab=vb}
@@ -61,7 +61,7 @@ N 1460 -30 1460 -50 {lab=vdd}
 C {lab_pin.sym} 1460 -50 1 0 {name=l19 lab=vdd}
 N 1460 0 1480 0 {lab=vdd}
 C {lab_pin.sym} 1480 0 2 0 {name=l20 lab=vdd}
-T {dense diode, holds the sum nodes about 0.7 V under vdd through xmca} 1380 70 0 0 0.2 0.2 {layer=8}
+T {holds the sum nodes about 0.57 V under vdd through xmca, so the squarer cascodes stay saturated} 1380 70 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=P2 model=pfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1 mult=1}
 N 1820 30 1820 50 {lab=vcn}
 C {lab_pin.sym} 1820 50 3 0 {name=l21 lab=vcn}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 740 1870 1 0 {name=l47 lab=suma}
 N 740 1920 760 1920 {lab=suma}
 C {lab_pin.sym} 760 1920 2 0 {name=l48 lab=suma}
 T {fvf sense, weak inversion at 10 uA, well on its source} 660 1990 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1920 0 0 {name=NFA model=nfet_01v8 spiceprefix=X W=0.988 L=2 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1920 0 0 {name=NFA model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1 mult=1}
 N 1100 1890 1100 1870 {lab=fa}
 C {lab_pin.sym} 1100 1870 1 0 {name=l49 lab=fa}
 N 1060 1920 1040 1920 {lab=nb}
@@ -146,7 +146,7 @@ N 1100 1950 1100 1970 {lab=vss}
 C {lab_pin.sym} 1100 1970 3 0 {name=l51 lab=vss}
 N 1100 1920 1120 1920 {lab=vss}
 C {lab_pin.sym} 1120 1920 2 0 {name=l52 lab=vss}
-T {fvf sink, half of xn1 less 1.2 %} 1020 1990 0 0 0.2 0.2 {layer=8}
+T {fvf sink, half of xn1} 1020 1990 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1920 0 0 {name=LEADA model=cap_mim_m3_1 spiceprefix=X W=15.7 L=15.7 MF=1}
 N 1440 1890 1440 1870 {lab=fa}
 C {lab_pin.sym} 1440 1870 1 0 {name=l53 lab=fa}

@@ -16,16 +16,22 @@ XPSa ina_n isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ puts the followe
 XPRa ra isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ level diode bias
 
 * squarer a level of l
-XNRa1 ra ra vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5.6 nf=1 $ narrow diode, its overdrive sets l near 0.4 V
-XNRa2 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5.6 nf=1 $ switched unit
-XNRa3 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5.6 nf=1 $ switched unit
-XNRa4 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5.6 nf=1 $ switched unit
+XNRa1 ra ra vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ narrow diode, its overdrive sets l near 0.5 V, so the shunt copy stays saturated as s swings
+XNRa2 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
+XNRa3 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
+XNRa4 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
 XNFLa1 fa ra ina_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ follower, wide so that l = overdrive of xnr
 XNFLa2 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
 XNFLa3 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
 XNFLa4 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
-XNLa ina_p fa vss vss sky130_fd_pr__nfet_01v8 W=340 L=1.4 nf=34 $ shunt, vdsat 0.15 V at 500 uA, 476 um2 for matching
-XNLCa ina_n fa vss vss sky130_fd_pr__nfet_01v8 W=340 L=1.4 nf=34 $ copy of xnl at s, so i2 - i1 = i(p) - i(n)
+XNLa1 ina_p fa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ shunt, vdsat 0.15 V at 500 uA, 476 um2 in four units for matching
+XNLa2 ina_p fsa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLa3 ina_p fsa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLa4 ina_p fsa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLCa1 ina_n fa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ copy of xnl at s, so i1 - i2 is the net input
+XNLCa2 ina_n fsa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLCa3 ina_n fsa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLCa4 ina_n fsa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
 XLEADa fa ina_p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pf mim, zero near the l pole, 70 degrees or more at every corner
 
 * squarer a loop
@@ -62,6 +68,9 @@ XTg2bad g2ba rngb ina_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle un
 XTg2man g2a rng g2ma vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 $ passes low gate levels
 XTg2map g2a rngb g2ma vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ passes high gate levels
 XTg2mad g2ma rngb ina_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle units off
+XTfsan fa rng fsa vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 $ passes low gate levels
+XTfsap fa rngb fsa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ passes high gate levels
+XTfsad fsa rngb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle units off
 
 * squarer b bias
 XPDb isqb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ diode at i_b/4, pin near 0.36 V at ss_cold
@@ -78,16 +87,22 @@ XPSb inb_n isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ puts the followe
 XPRb rb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ level diode bias
 
 * squarer b level of l
-XNRb1 rb rb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5.6 nf=1 $ narrow diode, its overdrive sets l near 0.4 V
-XNRb2 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5.6 nf=1 $ switched unit
-XNRb3 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5.6 nf=1 $ switched unit
-XNRb4 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=5.6 nf=1 $ switched unit
+XNRb1 rb rb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ narrow diode, its overdrive sets l near 0.5 V, so the shunt copy stays saturated as s swings
+XNRb2 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
+XNRb3 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
+XNRb4 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
 XNFLb1 fb rb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ follower, wide so that l = overdrive of xnr
 XNFLb2 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
 XNFLb3 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
 XNFLb4 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
-XNLb inb_p fb vss vss sky130_fd_pr__nfet_01v8 W=340 L=1.4 nf=34 $ shunt, vdsat 0.15 V at 500 uA, 476 um2 for matching
-XNLCb inb_n fb vss vss sky130_fd_pr__nfet_01v8 W=340 L=1.4 nf=34 $ copy of xnl at s, so i2 - i1 = i(p) - i(n)
+XNLb1 inb_p fb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ shunt, vdsat 0.15 V at 500 uA, 476 um2 in four units for matching
+XNLb2 inb_p fsb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLb3 inb_p fsb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLb4 inb_p fsb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLCb1 inb_n fb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ copy of xnl at s, so i1 - i2 is the net input
+XNLCb2 inb_n fsb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLCb3 inb_n fsb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
+XNLCb4 inb_n fsb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
 XLEADb fb inb_p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pf mim, zero near the l pole, 70 degrees or more at every corner
 
 * squarer b loop
@@ -124,6 +139,9 @@ XTg2bbd g2bb rngb inb_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle un
 XTg2mbn g2b rng g2mb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 $ passes low gate levels
 XTg2mbp g2b rngb g2mb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ passes high gate levels
 XTg2mbd g2mb rngb inb_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle units off
+XTfsbn fb rng fsb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 $ passes low gate levels
+XTfsbp fb rngb fsb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ passes high gate levels
+XTfsbd fsb rngb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle units off
 
 * wire loads
 cw_ra ra vss 5f $ follower gates
@@ -137,6 +155,7 @@ cw_g2ma g2ma vss 5f $ switched gates
 cw_ina_p ina_p vss 30f $ copy routes and sources
 cw_ina_n ina_n vss 30f $ copy routes and sources
 cw_fa fa vss 10f $ shunt gates
+cw_fsa fsa vss 10f $ switched shunt gates
 cw_rb rb vss 5f $ follower gates
 cw_rsb rsb vss 5f $ switched gates
 cw_g1b g1b vss 10f $ eight loop gates
@@ -148,4 +167,5 @@ cw_g2mb g2mb vss 5f $ switched gates
 cw_inb_p inb_p vss 30f $ copy routes and sources
 cw_inb_n inb_n vss 30f $ copy routes and sources
 cw_fb fb vss 10f $ shunt gates
+cw_fsb fsb vss 10f $ switched shunt gates
 .ends

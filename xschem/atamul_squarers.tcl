@@ -10,9 +10,9 @@ if {[llength $argv] != 1} {
 # unit sizes, in um
 set feed   {W=32 L=2 nf=2}
 set feedmodel pfet_01v8
-set level  {W=1 L=5.6 nf=1}
+set level  {W=1 L=8 nf=1}
 set follow {W=5 L=0.5 nf=1}
-set shunt  {W=340 L=1.4 nf=34}
+set shunt  {W=85 L=1.4 nf=10}
 set loop   {W=10 L=2 nf=1}
 set lead   {W=22.2 L=22.2}
 
@@ -58,10 +58,11 @@ foreach side {a b} {
     device "XPR$side r$side $bias vdd vdd sky130_fd_pr__$feedmodel $feed" "level diode bias"
 
     group "squarer $side level of l"
-    units NR$side r$side r$side rs$side vss nfet_01v8_lvt $level "narrow diode, its overdrive sets l near 0.4 V"
+    units NR$side r$side r$side rs$side vss nfet_01v8_lvt $level "narrow diode, its overdrive sets l near 0.5 V, so the shunt copy stays saturated as s swings"
     units NFL$side f$side r$side rs$side $l nfet_01v8_lvt $follow "follower, wide so that l = overdrive of xnr"
-    device "XNL$side $l f$side vss vss sky130_fd_pr__nfet_01v8 $shunt" "shunt, vdsat 0.15 V at 500 uA, 476 um2 for matching"
-    device "XNLC$side $s f$side vss vss sky130_fd_pr__nfet_01v8 $shunt" "copy of xnl at s, so i2 - i1 = i(p) - i(n)"
+    units NL$side $l f$side fs$side vss nfet_01v8 $shunt "shunt, vdsat 0.15 V at 500 uA, 476 um2 in four units for matching"
+    units NLC$side $s f$side fs$side vss nfet_01v8 $shunt "copy of xnl at s, so i1 - i2 is the net input"
+
     # the capacitor across xnfl puts a zero on the pole at l; without it the level loop has
     # about 43 degrees of phase margin and rings at 170 mhz
     device "XLEAD$side f$side $l sky130_fd_pr__cap_mim_m3_1 $lead" "1 pf mim, zero near the l pole, 70 degrees or more at every corner"
@@ -73,7 +74,7 @@ foreach side {a b} {
     units M2$side $sum g2$side g2m$side $s nfet_01v8_lvt $loop "signal device on s"
 
     group "squarer $side range switches"
-    foreach {gate switched source} [list r$side rs$side vss g1$side g1b$side $s g1$side g1m$side $l g2$side g2b$side $l g2$side g2m$side $s] {
+    foreach {gate switched source} [list r$side rs$side vss g1$side g1b$side $s g1$side g1m$side $l g2$side g2b$side $l g2$side g2m$side $s f$side fs$side vss] {
         device "XT${switched}n $gate rng $switched vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1" "passes low gate levels"
         device "XT${switched}p $gate rngb $switched vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1" "passes high gate levels"
         device "XT${switched}d $switched rngb $source vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1" "idle units off"
@@ -85,7 +86,8 @@ foreach side {a b} {
     foreach {net load reason} [list r$side 5f "follower gates" rs$side 5f "switched gates" \
             g1$side 10f "eight loop gates" g2$side 10f "eight loop gates" \
             g1b$side 5f "switched gates" g1m$side 5f "switched gates" g2b$side 5f "switched gates" g2m$side 5f "switched gates" \
-            in${side}_p 30f "copy routes and sources" in${side}_n 30f "copy routes and sources" f$side 10f "shunt gates"] {
+            in${side}_p 30f "copy routes and sources" in${side}_n 30f "copy routes and sources" f$side 10f "shunt gates" \
+            fs$side 10f "switched shunt gates"] {
         device "cw_$net $net vss $load" $reason
     }
 }
