@@ -1,10 +1,13 @@
 LEAVES := atamul_bias atamul_conveyor atamul_squarers atamul_outmirror
 BENCHES := thd ac vgain feedthrough bias startup supply product step
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUTS := atamul_outmirror
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all typical netlists schematics test measurement-tests signoff clean plots \
+.PHONY: all typical netlists schematics layout layout-plot test measurement-tests signoff clean plots \
 	review review-squarers review-headroom review-ysweep review-bias
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
@@ -48,6 +51,21 @@ netlist/%.spice: xschem/%.sch
 	@grep -q '^\.ends' build/xschem/$*.spice || { echo "netlist of $* is cut short" >&2; exit 1; }
 	{ echo "* netlisted by xschem from xschem/$*.sch"; grep -v '^\*\*' build/xschem/$*.spice; } > $@
 
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# magic goes on after a failed command and exits 0, so a stale gds is removed first
+# and the log is searched for the messages of a failed step
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@! grep -E 'Error|error:|not in the edit cell|can.t change ids|must be at least' build/layout/$*.log || { echo "magic failed on $<" >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout for $*" >&2; exit 1; }
+
+# layout plot for the documents, committed as doc/atamul_outmirror_layout.png
+layout-plot: build/layout/atamul_outmirror.gds
+	$(PYTHON_EXE) doc/layout_plots.py $< doc/atamul_outmirror_layout.png
+
 # every bench at the typical corner, and the table of what they print
 # signoff sim exits 1 when a row is missed, which the table shows; a bench that measures
 # nothing, or an exit above 1, stops the target
@@ -67,7 +85,7 @@ typical: netlists
 measurement-tests:
 	tclsh tests/meas.test
 
-signoff: netlists schematics
+signoff: netlists schematics layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config; code=$$?; [ $$code -eq 0 ] || status=$$code; \
 	done; exit $$status
