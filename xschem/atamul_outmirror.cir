@@ -11,8 +11,6 @@ XNE vcp nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 $ half of xn1, pulls the
 XE vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 $ regular diode, one vt under vdd for the lvt cascodes
 * the capacitor across xmca puts a zero on the pole at the sum node; without it the pickup loop
 * has about 25 degrees of phase margin and i_z rings near 250 mhz.
-* xnfa is 1.2 % narrow. its current reaches z twice, and the shortfall cancels the offset that the
-* copy cascodes give with z at vcm, 0.3 ua in the high range and 0.2 ua in the low range at tt.
 * pickup a
 XQPA pa fa vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=0.5 nf=18 $ sum source, vov about 0.2 V at 2 ib
 XQPCA suma vcp pa vdd sky130_fd_pr__pfet_01v8_lvt W=90 L=0.5 nf=18 $ cascode, same density as the copies
