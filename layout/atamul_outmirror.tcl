@@ -433,7 +433,7 @@ feed vss 0.6 65.7
 
 # pfet bias: the pin diode and its copies, the sense bias diode and the cascode bias diode
 rect nwell 64.5 11.5 78.0 28.7
-biasrow 65.5 27.5 pfet_01v8_lvt {XPI 4 1 XP1 4 1 XP2 2 1 XD 2 1.5}
+biasrow 65.5 27.5 pfet_01v8_lvt {XPI 4 1 XP1 4 1 XP2 2 1 XD 4 1.5}
 place XE pfet_01v8 10 1 1 76.31 22.5 1 0
 bus {XPI XP1 XP2}
 diode XPI

@@ -39,14 +39,4 @@ XQB1 qb fb vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=0.5 nf=18 $ first of two units
 XQB2 qb fb vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=0.5 nf=18 $ second unit, 2 x sum b out of z
 XQCB1 z vcp qb vdd sky130_fd_pr__pfet_01v8_lvt W=90 L=0.5 nf=18 $ cascode unit, matched to xqpcb
 XQCB2 z vcp qb vdd sky130_fd_pr__pfet_01v8_lvt W=90 L=0.5 nf=18 $ cascode unit, matched to xqpcb
-* wire loads
-cw_suma suma vss 20f $ route from the squarer pair
-cw_sumb sumb vss 20f $ route from the squarer pair
-cw_fa fa vss 10f $ gate line over four units
-cw_fb fb vss 10f $ gate line over four units
-cw_da da vss 10f $ gate line over four units
-cw_z z vss 20f $ route to the pin
-cw_vcn vcn vss 5f $ short bias line
-cw_vcp vcp vss 5f $ short bias line
-cw_vb vb vss 5f $ short bias line
 .ends

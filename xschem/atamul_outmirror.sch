@@ -331,58 +331,3 @@ C {lab_pin.sym} 1100 2510 1 0 {name=l123 lab=qb}
 N 1100 2560 1120 2560 {lab=vdd}
 C {lab_pin.sym} 1120 2560 2 0 {name=l124 lab=vdd}
 T {cascode unit, matched to xqpcb} 1020 2630 0 0 0.2 0.2 {layer=8}
-T {wire loads} 0 2780 0 0 0.4 0.4 {}
-C {capa.sym} 0 2880 0 0 {name=cw_suma value=20f m=1}
-N 0 2850 0 2830 {lab=suma}
-C {lab_pin.sym} 0 2830 1 0 {name=l125 lab=suma}
-N 0 2910 0 2930 {lab=vss}
-C {lab_pin.sym} 0 2930 3 0 {name=l126 lab=vss}
-T {route from the squarer pair} -60 2950 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 360 2880 0 0 {name=cw_sumb value=20f m=1}
-N 360 2850 360 2830 {lab=sumb}
-C {lab_pin.sym} 360 2830 1 0 {name=l127 lab=sumb}
-N 360 2910 360 2930 {lab=vss}
-C {lab_pin.sym} 360 2930 3 0 {name=l128 lab=vss}
-T {route from the squarer pair} 300 2950 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 720 2880 0 0 {name=cw_fa value=10f m=1}
-N 720 2850 720 2830 {lab=fa}
-C {lab_pin.sym} 720 2830 1 0 {name=l129 lab=fa}
-N 720 2910 720 2930 {lab=vss}
-C {lab_pin.sym} 720 2930 3 0 {name=l130 lab=vss}
-T {gate line over four units} 660 2950 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1080 2880 0 0 {name=cw_fb value=10f m=1}
-N 1080 2850 1080 2830 {lab=fb}
-C {lab_pin.sym} 1080 2830 1 0 {name=l131 lab=fb}
-N 1080 2910 1080 2930 {lab=vss}
-C {lab_pin.sym} 1080 2930 3 0 {name=l132 lab=vss}
-T {gate line over four units} 1020 2950 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1440 2880 0 0 {name=cw_da value=10f m=1}
-N 1440 2850 1440 2830 {lab=da}
-C {lab_pin.sym} 1440 2830 1 0 {name=l133 lab=da}
-N 1440 2910 1440 2930 {lab=vss}
-C {lab_pin.sym} 1440 2930 3 0 {name=l134 lab=vss}
-T {gate line over four units} 1380 2950 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1800 2880 0 0 {name=cw_z value=20f m=1}
-N 1800 2850 1800 2830 {lab=z}
-C {lab_pin.sym} 1800 2830 1 0 {name=l135 lab=z}
-N 1800 2910 1800 2930 {lab=vss}
-C {lab_pin.sym} 1800 2930 3 0 {name=l136 lab=vss}
-T {route to the pin} 1740 2950 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2160 2880 0 0 {name=cw_vcn value=5f m=1}
-N 2160 2850 2160 2830 {lab=vcn}
-C {lab_pin.sym} 2160 2830 1 0 {name=l137 lab=vcn}
-N 2160 2910 2160 2930 {lab=vss}
-C {lab_pin.sym} 2160 2930 3 0 {name=l138 lab=vss}
-T {short bias line} 2100 2950 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 2520 2880 0 0 {name=cw_vcp value=5f m=1}
-N 2520 2850 2520 2830 {lab=vcp}
-C {lab_pin.sym} 2520 2830 1 0 {name=l139 lab=vcp}
-N 2520 2910 2520 2930 {lab=vss}
-C {lab_pin.sym} 2520 2930 3 0 {name=l140 lab=vss}
-T {short bias line} 2460 2950 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 3200 0 0 {name=cw_vb value=5f m=1}
-N 0 3170 0 3150 {lab=vb}
-C {lab_pin.sym} 0 3150 1 0 {name=l141 lab=vb}
-N 0 3230 0 3250 {lab=vss}
-C {lab_pin.sym} 0 3250 3 0 {name=l142 lab=vss}
-T {short bias line} -60 3270 0 0 0.2 0.2 {layer=8}
