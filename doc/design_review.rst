@@ -103,3 +103,118 @@ Second review
      - serious
      - The y sweep covers vcm ± 0.2 V at tt and ss_cold. It confirms the case at ss_cold, where the output nfets and a bias sink enter triode at ± 0.2 V. The pin table gives only the range that the sweep holds, vcm ± 0.1 V.
      - y sweep (R5), which is also the project's row y_range at every corner; vgain bench
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole cell was reviewed by reading its leaves, benches and failure notes, by a clean-clone CI run and by block and whole-cell runs at the three corners. Its findings, R13 to R21, are those of the design review of the first cut beside the plan. The figures of the present design come from `signoff sim` at commit 6dc0601 and later, as the failure notes name them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R13
+     - The path gain moves from +6.5 % (ss_cold) to −9.3 % (ff_hot) against an ibo ratio trimmed at tt.
+     - serious
+     - Not fixed. The squarer pair alone, at the cell's own I_B, gives a gain factor of 1.12, 1.04 and 0.92 at ss_cold, tt and ff_hot, and no fixed ratio brings the product error over the grid under 4.5 % at every corner. The ibo units are still trimmed at tt, per range. The product row stays unmet at ff_hot (10.2 %).
+     - gain budget; product bench at every corner; note on the gain over the corners
+   * - R14
+     - Offsets fixed in microamperes put feedthrough at 1σ of 2 % (high range) and 5 % (low range).
+     - serious
+     - In part. The conveyor biases halve in the low range and the squarer shunts are four units switched with range. Over 30 samples the feedthrough reads 9.0 % (high range 1σ 0.76 %, low range 1σ 1.77 %) against 10.5 % before. The row stays unmet.
+     - feedthrough bench, 30 samples, both ranges; note on feedthrough over mismatch
+   * - R15
+     - I_Z follows I_G with I_X = 0, up to 2 % of full scale at ff_hot.
+     - serious
+     - Cause found: the drain-induced threshold shift of the signal device whose source is the floating node S, while its drain sits at the fixed sum. Holding that device's drain-source voltage in a test loop removes 87 % of the term. The cures tried failed on headroom (D3) or stability (D2), so the term stays, 0.42 % of the input per squarer at tt.
+     - squarer sweep; note on the linear term of the squarers
+   * - R16
+     - R_X is about 1.1 kOhm at ss_cold, above the plan's 1 kOhm.
+     - minor
+     - No change. The port-impedance bench is not built yet.
+     - not covered yet (pending row port_impedance)
+   * - R17
+     - No DC point of the whole cell converges without source stepping.
+     - minor
+     - Not investigated further. The benches keep their transient staircases.
+     - not covered yet (pending row dc_convergence)
+   * - R18
+     - Range switching leaves the low range a quarter of the matched area.
+     - serious
+     - Not fixed. The squarer shunts were tried both as four switched units and as one unswitched group: 9.0 % against 9.8 % for mean plus three sigma (30 samples each, tt), so the switched units stay.
+     - feedthrough bench, 30 samples
+   * - R19
+     - A gain budget split as a root sum does not add up, and a flat γ cannot come from a higher inversion coefficient.
+     - serious
+     - The gain budget is measured by block at three corners in both ranges and added linearly.
+     - gain budget
+   * - R20
+     - The gain falls with amplitude within a corner, so one replica point cannot hold it.
+     - serious
+     - Confirmed. Over the product grid the squarer pair alone gives 3.4 % (ss_cold), 2.5 % (tt) and 2.5 % (ff_hot) at its best single replica point, against 3.4, 1.0 and 1.1 % with the ideal ratio at each corner.
+     - squarer pair sweep over the grid; note on the gain over the corners
+   * - R21
+     - A replica turns its own offset into gain error and exceeds the supply budget.
+     - serious
+     - Confirmed by D5. No replica is built.
+     - note on the gain over the corners
+
+Review of the changes after the gain budget
+-------------------------------------------
+
+Six changes to the plan (native cascodes on the squarer signal devices, unfolded conveyor copies driving the squarer nodes push-pull, conveyor biases switched with range, squarer shunts switched with range, a replica servo for the ibo ratio, and a higher sum level) were given to one further reviewer with the specification and the plan, who worked cases in small decks of the kit at the worst corner. The findings are D1 to D8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A 1 mV offset of one shunt copy gives 2.5 % of full scale feedthrough at I_X = −FS. At the areas that would meet a 0.75 % target the pole at the follower's gate node falls to about 45 MHz.
+     - serious
+     - Shunts kept at 476 um² in four units. The feedthrough row stays unmet.
+     - feedthrough bench, 30 samples
+   * - D2
+     - The shunt copy sits at S, which swings by ±0.13 V at 3·I_B, while the shunt sits at the fixed L. At ss_cold the pair's THD rises from 1.1 to 1.8 %.
+     - serious
+     - Confirmed in the leaf: the copy's drain voltage leaves a term odd in the input, 2.2 uA at 300 uA (tt). A cascoded shunt pair removed it, but made the step overshoot 10.7 % at ss_cold. Instead the held node L was raised from 0.40 to 0.49 V, which keeps the copy saturated and brings the term to 0.9 uA. THD at ss_cold reads 1.72 %.
+     - squarer sweep; thd and step benches at ss_cold
+   * - D3
+     - Native cascodes, gated from the loop, collapse at 1.62 V and 85 C, and the linear term returns.
+     - serious
+     - The native cascodes were not built. Their gate-source voltage also asks for the sums near vdd − 0.2 V at ss_cold once L is raised for D2.
+     - note on the linear term of the squarers
+   * - D4
+     - A G input at the floating S node of squarer B has no headroom for an nfet sink at ss_cold.
+     - serious
+     - The unfolded copies were not kept, for another reason: with both copies of a pair on one node, the slow bottom path (18 MHz pole at ss_cold) took the X-to-Z bandwidth to 46 MHz. The folded copies stay.
+     - ac bench at ss_cold; note on the unfolded conveyor copies
+   * - D5
+     - A single-point replica servo has a second stable state at zero current, turns its offset into gain error of several percent at 1σ, and exceeds the supply row.
+     - serious
+     - No replica is built.
+     - note on the gain over the corners
+   * - D6
+     - The shunt copy at S needs a matched source of I_sq/4 into S.
+     - serious if absent
+     - Present in the design: XPSA and XPSB put the follower current back at S.
+     - squarer schematic
+   * - D7
+     - The G port at a sixteenth bias in the low range moves V_G by 60 to 100 mV.
+     - minor
+     - The conveyor biases halve in the low range rather than quarter, and both conveyors run at the same bias. A quarter left the G conveyor's copies 2 % apart in gain between positive and negative I_G.
+     - product bench, low range
+   * - D8
+     - A native device cannot share diffusion with the loop devices.
+     - minor
+     - No native device is used.
+     - none needed
