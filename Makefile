@@ -99,6 +99,7 @@ review: review-squarers review-headroom review-ysweep review-bias
 review-squarers: netlists
 	signoff sim signoff/atamul.toml review_squarers_sweep --corner tt --schematic
 	signoff sim signoff/atamul.toml review_squarers_sweep --corner ss_cold --schematic
+	signoff sim signoff/atamul.toml review_squarers_sweep --corner ff_hot --schematic
 
 review-headroom: netlists benches/review/atamul_headroom.sp
 	signoff sim signoff/atamul.toml review_headroom --corner tt --schematic

@@ -15,10 +15,10 @@ bpb vdd inb_p i = sqrt({q}*{q} + v(din)*v(din)/4) + v(din)/2
 bnb vdd inb_n i = sqrt({q}*{q} + v(din)*v(din)/4) - v(din)/2
 vdin din 0 0
 
-* sum pickups hold the sums 0.65 V under vdd
+* sum pickups hold the sums 0.57 V under vdd
 vsa hold suma 0
 vsb hold sumb 0
-vhold hold 0 {vdd-0.65}
+vhold hold 0 {vdd-0.57}
 
 xdut vdd 0 isqa isqb rng rngb ina_p ina_n inb_p inb_n suma sumb atamul_squarers
 
@@ -43,7 +43,9 @@ dc vdin -350u 350u 25u
   let rest_ratio = sum[mid]/(2*ibr)
   let slope = (sum[mid+4] - sum[mid-4])/(8*step)
   let residue_pct = vecmax(abs(sum - sum[mid] - slope*v(din) - c2*v(din)*v(din)))/(8*ibr)*100
-  print gamma_1ib gamma_2ib gamma_3ib rest_ratio residue_pct
+  let odd_1ib_pct = 100*(sum[mid+4] - sum[mid-4])/(2*4*step)
+  let odd_3ib_pct = 100*(sum[mid+12] - sum[mid-12])/(2*12*step)
+  print gamma_1ib gamma_2ib gamma_3ib rest_ratio residue_pct odd_1ib_pct odd_3ib_pct
 wrdata squarers_high.dat v(din) i(vsa) i(vsb)
 
 * low range
@@ -65,7 +67,9 @@ dc vdin -87.5u 87.5u 6.25u
   let rest_ratio = sum[mid]/(2*ibr)
   let slope = (sum[mid+4] - sum[mid-4])/(8*step)
   let residue_pct = vecmax(abs(sum - sum[mid] - slope*v(din) - c2*v(din)*v(din)))/(8*ibr)*100
-  print gamma_1ib gamma_2ib gamma_3ib rest_ratio residue_pct
+  let odd_1ib_pct = 100*(sum[mid+4] - sum[mid-4])/(2*4*step)
+  let odd_3ib_pct = 100*(sum[mid+12] - sum[mid-12])/(2*12*step)
+  print gamma_1ib gamma_2ib gamma_3ib rest_ratio residue_pct odd_1ib_pct odd_3ib_pct
 wrdata squarers_low.dat v(din) i(vsa) i(vsb)
 .endc
 .end

@@ -7,4 +7,4 @@ Cause. The signal device on S sees its drain-source voltage move with S, while t
 
 Cures tried. Native cascodes (nfet_03v3_nvt) on both signal devices, each gated from the other loop diode's gate, held each signal device's drain against its own source and brought the term to 0.08 % of the input at 100 uA (squarer leaf, sums 0.45 V under vdd). They need the sums within about 0.2 V of vdd at ss_cold once the held node is raised (note on THD at ss_cold), and the review found them collapsing at 1.62 V and 85 C (design review, D3), so they were not kept. Longer loop devices (L = 3 um at the same W/L) took the bandwidth at ss_cold to 49 MHz. A designed offset between the S and L feeds cancels the term at 100 uA but leaves a larger odd term at 300 uA, and it would be a trim.
 
-Status. The term is 0.42 % of the input per squarer at tt in both ranges (squarer leaf, commit 3326d21). It leaves I_Z = 1.7 % of I_G at I_X = 0, which the product figures include.
+Status. The squarer sweep of ``make review-squarers`` (squarers alone, ideal class-AB inputs, sums held 0.57 V under vdd) gives a term of 0.46 % (high range) and 0.48 % (low range) of an input of I_B at tt, 0.52 and 0.59 % at ss_cold, and 0.44 and 0.45 % at ff_hot. It leaves I_Z at about 1.8 % of I_G with I_X = 0, which the product figures include.
