@@ -1,11 +1,12 @@
 LEAVES := atamul_bias atamul_conveyor atamul_squarers atamul_outmirror
 BENCHES := thd ac vgain feedthrough bias startup supply product step
+BUDGET := budget_bias budget_conveyor budget_squarers budget_outmirror budget_path
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export HOME ?= $(CURDIR)/build/home
 
 .PHONY: all typical netlists schematics test measurement-tests signoff clean plots \
-	review review-squarers review-headroom review-ysweep review-bias
+	review review-squarers review-headroom review-ysweep review-bias budget
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -93,6 +94,18 @@ review-ysweep: netlists
 
 review-bias: netlists
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/atamul.toml review_bias_corner --corner $$corner --schematic || exit 1; done
+
+# gain and offset budget by block, doc/gain_budget.rst, outside CI
+# each run has its own folder, because signoff sim empties the folder that it writes
+budget: netlists
+	@rm -rf build/budget
+	@mkdir -p build/budget
+	@for corner in tt ss_cold ff_hot; do for bench in $(BUDGET); do \
+	  echo "simulating $$bench at $$corner"; \
+	  signoff sim signoff/atamul.toml $$bench --corner $$corner --schematic --out build/budget/$$bench.$$corner \
+	    > build/budget/$$bench.$$corner.log 2>&1 || { cat build/budget/$$bench.$$corner.log; exit 1; }; \
+	done; done
+	tclsh benches/budget/table.tcl build/budget doc/gain_budget.rst "make budget" "$$(git describe --always --dirty --abbrev=7)"
 
 # datasheet plots, committed as doc/*.png
 # signoff sim exits 1 when a row is missed, and the plots are wanted then too; a run that

@@ -157,6 +157,87 @@ test step-missing "a missing file fails" -body {
     lindex [measure overshoot none.dat iz 10e-6 1e-6 2e-6] 0
 } -result failed
 
+# gain budget table
+set marker ".. The tables below are written by benches/budget/table.tcl, which make budget runs."
+
+# writes a run folder in which every figure that the table reads is 1, each reach 3 (4.05 at k = 2,
+# whose full-scale gains are not printed), each offset 0 and each load 700 Ohm, then applies changes:
+# a list of bench, name and value, where the value "absent" leaves the line out
+proc budget_runs {changes} {
+    set folder [makeDirectory budget_runs]
+    file delete -force {*}[glob -nocomplain -directory $folder *]
+    set handle [open [file join $::cases budget_names.txt]]
+    set names [lsearch -all -inline -not [split [string trim [read $handle]] \n] #*]
+    close $handle
+    foreach corner {tt ss_cold ff_hot} {
+        foreach line $names {
+            lassign $line bench name
+            set value 1.0
+            if {[string match *_reach_* $name]} { set value [expr {[string match *_k2_* $name] ? 4.05 : 3.0}] }
+            if {[regexp {_(ua|pct|us)$} $name]} { set value 0.0 }
+            if {[string match *_ohm_* $name]} { set value 700.0 }
+            dict set logs $bench $corner $name $value
+        }
+        foreach {bench name value} $changes { dict set logs $bench $corner $name $value }
+    }
+    dict for {bench corners} $logs {
+        dict for {corner figures} $corners {
+            set where [file join $folder $bench.$corner spec $bench $corner]
+            file mkdir $where
+            set handle [open [file join $where run.log] w]
+            dict for {name value} $figures { if {$value ne "absent"} { puts $handle "$name = $value" } }
+            close $handle
+        }
+    }
+    return $folder
+}
+
+# runs the table script on a page with text above the marker; returns the page or failed
+proc budget_table {folder {page ""}} {
+    if {$page eq ""} { set page [makeFile "Gain budget\n\nabove the tables\n\n$::marker\nold tables\n" budget_page.rst] }
+    set command [list [info nameofexecutable] [file join $::root benches budget table.tcl] $folder $page "make budget" 0000000]
+    if {[catch {exec {*}$command 2>@1}]} { return failed }
+    set handle [open $page]
+    set text [regsub -all {[ \t]+} [read $handle] " "]
+    close $handle
+    return $text
+}
+
+test budget-known "block gains multiply, and gamma is the squarer gain over its i(ibo)/i_b" -body {
+    set page [budget_table [budget_runs {budget_squarers sq_slope_mid_k1_high 1.02 budget_squarers sq_ibo_ratio_high 0.98
+        budget_conveyor cv_g_gain_k1_a_high 0.99 budget_conveyor cv_g_gain_k1_b_high 0.99
+        budget_outmirror om_slope_mid_k1_high 1.01 budget_path path_slope_mid_k1_high 1.0199}]]
+    string match "*tt high 1 0.9800 1.0000 0.9900 1.0408 1.0100 1.0000 1.0199 1.0199 +0.00*" $page
+} -result 1
+test budget-load "the next tile's resistance times the output conductance lowers the product" -body {
+    set page [budget_table [budget_runs {budget_outmirror om_gz_high_us 10 budget_path path_load_ohm_high 1000}]]
+    string match "*tt high 1 1.0000 1.0000 1.0000 1.0000 1.0000 0.9901 0.9901 1.0000 +1.00*" $page
+} -result 1
+test budget-beyond "a full-scale gain left out beyond 4 i(ibo) is printed as such" -body {
+    string match "*1.0000 beyond 4·I(ibo)*" [budget_table [budget_runs {}]]
+} -result 1
+test budget-short "a full-scale gain missing within 4 i(ibo) fails" -body {
+    budget_table [budget_runs {budget_squarers sq_reach_full_k2_high 3.9}]
+} -result failed
+test budget-absent "a figure missing from a log fails" -body {
+    budget_table [budget_runs {budget_conveyor cv_x_slope_mid_b_low absent}]
+} -result failed
+test budget-garbled "a figure that is not a number fails" -body {
+    budget_table [budget_runs {budget_bias ib_high_ua nan}]
+} -result failed
+test budget-missing "a missing run fails" -body {
+    set folder [budget_runs {}]
+    file delete -force [file join $folder budget_path.ss_cold]
+    budget_table $folder
+} -result failed
+test budget-marker "a page without the marker line fails" -body {
+    budget_table [budget_runs {}] [makeFile "no marker here\n" budget_nomarker.rst]
+} -result failed
+test budget-above "the text above the marker is kept and the old tables go" -body {
+    set page [budget_table [budget_runs {}]]
+    list [string match "*above the tables*" $page] [string match "*old tables*" $page]
+} -result {1 0}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

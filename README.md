@@ -60,7 +60,7 @@ The table is spec/table.md of `signoff run signoff/atamul.toml` in the CI run of
 
 The row product_tt, the main function at typical, is met, and so is the product row at ss_cold. Feedthrough over mismatch, the product at ff_hot, the project's rows for k = ±2 and for the y range, and the model row are not. They stand on the pending list, so the verdict is SIGNOFF OPEN, which is not a sign-off.
 
-The datasheet (doc/datasheet.rst) gives both ranges, the port matrix and the curves. The design review table, the review runs and the notes on design failures are under doc/.
+The datasheet (doc/datasheet.rst) gives both ranges, the port matrix and the curves. The design review table, the review runs, the gain budget by block and the notes on design failures are under doc/.
 
 ## Tools
 
@@ -71,6 +71,7 @@ The project needs ngspice, xschem with the sky130A PDK under $PDK_ROOT, tclsh wi
     make          # netlists the leaves, simulates every bench at tt and prints the table
     make test     # measurement tests, then signoff run on every configuration; what CI runs
     make review   # the review runs of doc/review_runs.rst, outside CI
+    make budget   # the gain and offset budget by block, doc/gain_budget.rst, outside CI
     make plots    # the datasheet's plots, from the tt runs of the product and step benches
 
 `bash .ci/run` installs the Debian packages that the build uses, sets an empty HOME and calls `make test`.
