@@ -1,6 +1,6 @@
 LEAVES := atamul_bias atamul_conveyor atamul_squarers atamul_outmirror
 BENCHES := thd ac vgain feedthrough bias startup supply product step
-BUDGET := budget_bias budget_conveyor budget_squarers budget_outmirror budget_path
+BUDGET := budget_levels budget_bias budget_conveyor budget_squarers budget_outmirror budget_path
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export HOME ?= $(CURDIR)/build/home

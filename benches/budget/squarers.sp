@@ -5,7 +5,7 @@ atamul_squarers budget: gain of the pair against i(ibo)/i_b, and its linear term
 .func corner(typical, slow, fast) {vdd < 1.7 ? slow : vdd > 1.9 ? fast : typical}
 .param rng=1
 .param drop_high={corner(0.747, 0.641, 0.923)} drop_low={corner(0.740, 0.635, 0.877)}
-.param q={corner(30.4u, 22.7u, 44.9u)} standing={corner(6.0u, 5.1u, 7.3u)}
+.param q={corner(30.5u, 22.8u, 45.1u)} standing={corner(6.0u, 5.0u, 7.3u)}
 .param ic_level={corner(0.702, 0.481, 0.960)}
 .param om_level={corner(0.924, 0.678, 1.162)}
 .param sum_drop={rng > 0.5 ? drop_high : drop_low}

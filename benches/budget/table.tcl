@@ -10,7 +10,7 @@ if {[llength $argv] != 4} {
 lassign $argv runs page command commit
 
 set marker ".. The tables below are written by benches/budget/table.tcl, which make budget runs."
-set benches {budget_bias budget_conveyor budget_squarers budget_outmirror budget_path}
+set benches {budget_levels budget_bias budget_conveyor budget_squarers budget_outmirror budget_path}
 set corners {tt ss_cold ff_hot}
 set ranges {high low}
 set scales {k0p5 0.5 k1 1 k2 2}
@@ -106,6 +106,17 @@ line $marker
 line
 line "They were made by ``$command`` at commit $commit, from the schematic with junction areas and estimated wire loads. Every gain is 1 when ideal."
 line
+
+set rows {}
+foreach corner $corners {
+    foreach range $ranges {
+        lappend rows [list $corner $range [format %.3f [figure $corner level_l_$range]] [format %.0f [figure $corner level_s_ohm_$range]] \
+            [format %.3f [figure $corner level_sum_drop_$range]] [gain [figure $corner sq_rest_$range]] [format %.3f [figure $corner level_isq_$range]] \
+            [format %.3f [figure $corner level_ic_$range]] [format %.3f [figure $corner level_om_$range]] \
+            [format %.1f [figure $corner level_q_ua]] [format %.1f [figure $corner level_standing_ua]]]
+    }
+}
+table "Levels" {Corner Range "l (V)" "s (Ohm)" "sums under vdd (V)" "sum at rest over 2·I_B" "isqa, isqb (V)" "icx, icg (V)" "iom (V)" "q (uA)" "standing (uA)"} $rows
 
 set rows {}
 foreach corner $corners {
