@@ -51,7 +51,8 @@ proc pairs {corner name range} {
 proc gain {value} { format %.4f $value }
 proc current {value} {
     set text [format %.3f $value]
-    return [expr {$text eq "-0.000" ? "0.000" : $text}]
+    if {$text eq "-0.000"} { return 0.000 }
+    return $text
 }
 
 # a full-scale gain that the bench left out must have left it out for its reach

@@ -1,0 +1,309 @@
+Gain budget
+===========
+
+The path gain of Atamul, I_Z/(k·I_X) with I_G = k·I(ibo), is the product of the gains of the blocks in series and of one factor from the load:
+
+    path gain = I(ibo)/I_B × X × G × γ × mirror × load
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - Definition
+     - Bench
+   * - I(ibo)/I_B
+     - I(ibo) over I_B, where I_B is four times the current that each squarer's bias pin (isqa, isqb) sinks
+     - budget_bias, budget_squarers
+   * - X
+     - the X conveyor's bottom copy less its top copy, for each squarer, over I_X
+     - budget_conveyor
+   * - G
+     - the same for the G conveyor, over I_G from zero at I_G = k·I(ibo), so that its zero-input residue is included
+     - budget_conveyor
+   * - γ
+     - 2(I_suma − I_sumb)/(k·I_X) with I_X + I_G and I_X − I_G applied at the squarer inputs and I_G = k·I(ibo), over I(ibo)/I_B
+     - budget_squarers
+   * - mirror
+     - I_Z over 2(I_suma − I_sumb), with z at vcm
+     - budget_outmirror
+   * - load
+     - 1/(1 + g_z·R_X), where g_z is the mirror's output conductance at z and R_X is the X resistance of the next tile, which moves z with I_Z
+     - budget_outmirror, budget_path
+
+The G gain is taken from zero because the residue of the G copies shifts the current at which the squarers multiply. It lowers the gain at positive k by δ_G/I_G and raises it by as much at negative k.
+
+Benches
+-------
+
+Each block bench holds one leaf and an atamul_bias instance, so that the corner moves the currents as it does in the cell. The other ports are driven or loaded by sources at the levels that the neighbouring leaves give them. budget_levels reads those levels off the whole cell, and the decks hold them as .param lines, one value per corner. The three corners have three supplies, so vdd picks the value. At another supply a deck takes the nearest corner's levels, which are not the cell's. When a change to the design moves a level, the .param lines are edited to match the Levels table below. The squarer inputs are driven with each copy's class-AB common part, sqrt(q² + i²/4) plus a standing current, with q and the standing current solved from the cell's copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Stimulus
+     - Analysis
+   * - budget_levels
+     - whole cell in the fixture
+     - I_X at 0 and ±FS, k = 0
+     - transient staircase
+   * - budget_bias
+     - atamul_bias
+     - range high and low
+     - DC operating point
+   * - budget_conveyor
+     - atamul_bias, atamul_conveyor twice, wired as X and G, copies into the squarer input levels
+     - I_X over ±FS, then I_G at k from −2 to 2
+     - transient staircase
+   * - budget_squarers
+     - atamul_bias, atamul_squarers, sums held under vdd
+     - I_X over ±FS at k = 0.5, 1 and 2, I_G at ±1 and ±2 with I_X = 0
+     - DC sweeps
+   * - budget_outmirror
+     - atamul_bias, atamul_outmirror, sums sunk as the square law gives them
+     - I_X over ±FS at k = 0.5, 1 and 2, z moved ±50 mV
+     - transient staircase
+   * - budget_path
+     - whole cell in the fixture
+     - I_X over ±FS at k = 0.5, 1 and 2, I_X = 0 at k = 0, ±1 and ±2
+     - transient staircase
+
+A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken over ±FS/20. A secant runs through −I_X and +I_X at FS/2 or FS, so terms even in I_X drop out of both. Full-scale points where |I_X| + |I_G| exceeds 4·I(ibo) are left out, which drops k = 2 at tt and ss_cold.
+
+With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench runs as DC with the Newton iteration limit raised to 500, because its operating point needs about 200 iterations. A few of its points still fall back to gmin or source stepping. The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
+
+The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot with ``--schematic`` and writes the tables below with benches/budget/table.tcl.
+
+Where the gain goes
+-------------------
+
+At k = 1 in the high range, at mid-scale, the factors are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I(ibo)/I_B
+     - X
+     - G
+     - γ
+     - mirror
+     - load
+     - product
+     - path
+   * - tt
+     - 0.9749
+     - 0.9993
+     - 0.9983
+     - 1.0453
+     - 1.0013
+     - 0.9972
+     - 1.0151
+     - 1.0145
+   * - ss_cold
+     - 0.9821
+     - 0.9994
+     - 0.9987
+     - 1.0544
+     - 1.0008
+     - 0.9978
+     - 1.0320
+     - 1.0314
+   * - ff_hot
+     - 0.9700
+     - 0.9987
+     - 0.9968
+     - 0.9851
+     - 1.0004
+     - 0.9948
+     - 0.9466
+     - 0.9448
+
+The product of the block gains lies within 0.27 % of the path gain at every corner, range and k, at mid-scale and at full scale, so the blocks account for the path.
+
+The squarer pair sets the spread. At mid-scale and k = 1, γ is 1.045 at tt, 1.054 at ss_cold and 0.985 at ff_hot in the high range, and 1.018, 1.032 and 0.949 in the low range, a spread of 7 to 9 % between ss_cold and ff_hot against the ±0.8 % that Atamul architecture (section Revision after the first cut) allows the squarer pair. γ also moves within a corner. At ss_cold in the high range it falls from 1.073 at k = 0.5 to 0.986 at k = 2, and the secant at full scale lies 1 to 3.3 % under the slope at mid-scale at tt and ss_cold. At ff_hot γ is under 1 and rises with k.
+
+The ibo ratio comes next. I(ibo)/I_B is 0.9749, 0.9821 and 0.9700 in the high range and 0.9866, 0.9938 and 0.9816 in the low range, so it moves by 1.2 % over the corners in each range against the ±0.3 % allowed, and the two ranges differ by 1.2 % at each corner.
+
+The conveyors and the mirror cost little at tt and ss_cold. The X copies give 0.998 to 0.999. The G copies give 0.986 to 1.000, set by their residue. At ff_hot a residue of 0.208 uA costs 1.4 % at k = 0.5 in the low range, where I_G is 17 uA, and the G gain at k = −1 is 1.0046 there, a step between the signs of k. The mirror gives 0.999 to 1.001 with z at vcm. The next tile's X resistance of 0.69 to 0.88 kOhm, through the mirror's output conductance of 0.8 to 6.8 uS, costs 0.07 to 0.52 %, most at ff_hot in the high range. The budget in Atamul architecture has no term for this load.
+
+Against 1.000, the high range at k = 1 reads +1.5 % at tt, +3.1 % at ss_cold and −5.5 % at ff_hot. Of these, γ gives +4.5, +5.4 and −1.5 %, the ibo ratio −2.5, −1.8 and −3.0 %, and the conveyors, mirror and load together −0.4, −0.3 and −0.9 %.
+
+Atamul architecture, section Revision after the first cut, quotes slopes of 1.020, 1.086 and 0.926 at tt, ss_cold and ff_hot for I_X up to 80 uA. The slopes here are taken at ±FS/2, a different part of the transfer, and the two sets are not compared.
+
+Where the offsets go
+--------------------
+
+With I_X = 0 the output follows k. The squarers' linear term, the part of 2(I_suma − I_sumb) that is odd in I_G, is 1.78 uA (0.89 % of FS) at tt, 1.34 uA (0.67 %) at ss_cold and 3.55 uA (1.77 %) at ff_hot at k = 1 in the high range, and 1.08, 0.73 and 2.67 % of FS at k = 2. The low range gives about the same share of its full scale (0.66 to 1.57 % at k = 1). The X copies' residue δ_X subtracts k·δ_X from the output. It is 0.039 uA at tt, −0.019 uA at ss_cold and 0.208 uA at ff_hot, the same in every copy pair of both conveyors, and it reaches 0.42 % of the low range's full scale at ff_hot. The linear term less δ_X, through the mirror, gives the path's output at k = 1 within 0.02 uA.
+
+The static offset (k = 0) is the mirror's. With z at vcm it is 0.08 uA at tt, −0.15 uA at ss_cold and 0.88 uA at ff_hot in the high range, and 1.08 uA at ff_hot in the low range, which is 2.2 % of that range's full scale. The trim of XNFA that cancels it (notes on design failures, Output offset hidden by the load) holds at tt only.
+
+What was run
+------------
+
+All figures below come from one ``make budget`` at the commit that the tables name, whose circuits are those of commit 91ef641. They are nominal: no mismatch sample, no extracted layout, the corner's own supply only, and y at vcm. Negative k is covered only by the G gain at k = −1 and by the linear terms.
+
+.. The tables below are written by benches/budget/table.tcl, which make budget runs.
+
+They were made by ``make budget`` at commit 49d7352, from the schematic with junction areas and estimated wire loads. Every gain is 1 when ideal.
+
+Levels
+------
+
+======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== =============
+Corner  Range l (V) s (Ohm) sums under vdd (V) sum at rest over 2·I_B isqa, isqb (V) icx, icg (V) iom (V) q (uA) standing (uA)
+======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== =============
+tt      high  0.398 437     0.747              0.9886                 0.563          0.702        0.924   30.5   6.0
+tt      low   0.397 1722    0.740              0.9903                 0.686          0.702        0.924   30.5   6.0
+ss_cold high  0.338 462     0.641              0.9844                 0.360          0.481        0.678   22.8   5.0
+ss_cold low   0.337 1820    0.635              0.9855                 0.468          0.481        0.678   22.8   5.0
+ff_hot  high  0.522 426     0.923              0.9786                 0.787          0.960        1.162   45.1   7.3
+ff_hot  low   0.507 1672    0.877              0.9860                 0.941          0.960        1.162   45.1   7.3
+======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== =============
+
+Bias
+----
+
+======= ===== ======== =========== ========== ==================== ==================
+Corner  Range I_B (uA) I(ibo) (uA) I(ibo)/I_B I(ibo) high over low conveyor bias (uA)
+======= ===== ======== =========== ========== ==================== ==================
+tt      high  99.97    97.47       0.9749     3.952                20.01
+tt      low   25.00    24.66       0.9866     3.952                20.01
+ss_cold high  79.95    78.52       0.9821     3.951                16.16
+ss_cold low   20.00    19.87       0.9938     3.951                16.16
+ff_hot  high  138.12   133.98      0.9700     3.952                27.45
+ff_hot  low   34.54    33.90       0.9816     3.952                27.45
+======= ===== ======== =========== ========== ==================== ==================
+
+Conveyor copy gains
+-------------------
+
+======= ===== ================ =============== ============ ========== ========== =========== =================
+Corner  Range X, slope at FS/2 X, secant at FS G at k = 0.5 G at k = 1 G at k = 2 G at k = −1 largest a − b (%)
+======= ===== ================ =============== ============ ========== ========== =========== =================
+tt      high  0.9993           0.9991          0.9976       0.9983     0.9989     0.9992      0.015
+tt      low   0.9984           0.9984          0.9951       0.9967     0.9976     1.0000      0.008
+ss_cold high  0.9994           0.9992          0.9987       0.9987     0.9991     0.9984      0.015
+ss_cold low   0.9982           0.9983          1.0002       0.9991     0.9986     0.9970      0.007
+ff_hot  high  0.9987           0.9986          0.9951       0.9968     0.9975     1.0003      0.017
+ff_hot  low   0.9983           0.9983          0.9857       0.9919     0.9951     1.0046      0.010
+======= ===== ================ =============== ============ ========== ========== =========== =================
+
+Conveyor zero-input residues
+----------------------------
+
+======= ===== ========= ========= ========= ========= =================
+Corner  Range X, a (uA) X, b (uA) G, a (uA) G, b (uA) largest (% of FS)
+======= ===== ========= ========= ========= ========= =================
+tt      high  0.039     0.039     0.039     0.039     0.019
+tt      low   0.039     0.039     0.039     0.039     0.077
+ss_cold high  -0.019    -0.019    -0.019    -0.019    0.009
+ss_cold low   -0.019    -0.019    -0.019    -0.019    0.037
+ff_hot  high  0.208     0.208     0.208     0.208     0.104
+ff_hot  low   0.208     0.208     0.208     0.208     0.415
+======= ===== ========= ========= ========= ========= =================
+
+Squarer gain γ
+--------------
+
+======= ===== ====================== ====== ====== ===================== ====== ===============
+Corner  Range slope at FS/2, k = 0.5 k = 1  k = 2  secant at FS, k = 0.5 k = 1  k = 2
+======= ===== ====================== ====== ====== ===================== ====== ===============
+tt      high  1.0537                 1.0453 1.0038 1.0435                1.0324 beyond 4·I(ibo)
+tt      low   1.0243                 1.0177 0.9815 1.0150                1.0060 beyond 4·I(ibo)
+ss_cold high  1.0735                 1.0544 0.9856 1.0373                1.0198 beyond 4·I(ibo)
+ss_cold low   1.0483                 1.0315 0.9691 1.0147                0.9995 beyond 4·I(ibo)
+ff_hot  high  0.9754                 0.9851 1.0016 0.9831                0.9898 0.9959
+ff_hot  low   0.9393                 0.9492 0.9678 0.9463                0.9537 0.9631
+======= ===== ====================== ====== ====== ===================== ====== ===============
+
+Squarer offsets
+---------------
+
+======= ===== ====================== =========== ======================= ========= ========== =========
+Corner  Range sum at rest over 2·I_B offset (uA) linear term, k = 1 (uA) (% of FS) k = 2 (uA) (% of FS)
+======= ===== ====================== =========== ======================= ========= ========== =========
+tt      high  0.9886                 0.0         1.777                   0.89      2.151      1.08
+tt      low   0.9903                 0.0         0.438                   0.88      0.525      1.05
+ss_cold high  0.9844                 0.0         1.341                   0.67      1.457      0.73
+ss_cold low   0.9855                 0.0         0.329                   0.66      0.353      0.71
+ff_hot  high  0.9786                 0.0         3.549                   1.77      5.335      2.67
+ff_hot  low   0.9860                 0.0         0.784                   1.57      1.117      2.23
+======= ===== ====================== =========== ======================= ========= ========== =========
+
+Output mirror
+-------------
+
+======= ===== ==================== =================== =========== ========= ======== ===================== ===========
+Corner  Range slope at FS/2, k = 1 secant at FS, k = 1 offset (uA) (% of FS) g_z (uS) next tile's R_X (Ohm) load factor
+======= ===== ==================== =================== =========== ========= ======== ===================== ===========
+tt      high  1.0013               1.0013              0.083       0.041     4.04     706                   0.9972
+tt      low   1.0011               1.0011              -0.034      -0.068    1.01     841                   0.9992
+ss_cold high  1.0008               1.0008              -0.152      -0.076    3.28     685                   0.9978
+ss_cold low   1.0007               1.0007              -0.034      -0.067    0.81     848                   0.9993
+ff_hot  high  1.0004               1.0003              0.881       0.440     6.82     766                   0.9948
+ff_hot  low   0.9992               0.9993              1.084       2.168     1.63     878                   0.9986
+======= ===== ==================== =================== =========== ========= ======== ===================== ===========
+
+Path gain at mid-scale
+----------------------
+
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+tt      high  0.5 0.9749     0.9993 0.9976 1.0537 1.0013 0.9972 1.0225  1.0214 -0.11
+tt      high  1   0.9749     0.9993 0.9983 1.0453 1.0013 0.9972 1.0151  1.0145 -0.05
+tt      high  2   0.9749     0.9993 0.9989 1.0038 1.0014 0.9972 0.9754  0.9749 -0.05
+tt      low   0.5 0.9866     0.9984 0.9951 1.0243 1.0011 0.9992 1.0043  1.0044 +0.02
+tt      low   1   0.9866     0.9984 0.9967 1.0177 1.0011 0.9992 0.9994  1.0000 +0.06
+tt      low   2   0.9866     0.9984 0.9976 0.9815 1.0011 0.9992 0.9647  0.9662 +0.15
+ss_cold high  0.5 0.9821     0.9994 0.9987 1.0735 1.0008 0.9978 1.0507  1.0494 -0.12
+ss_cold high  1   0.9821     0.9994 0.9987 1.0544 1.0008 0.9978 1.0320  1.0314 -0.06
+ss_cold high  2   0.9821     0.9994 0.9991 0.9856 1.0008 0.9978 0.9651  0.9643 -0.08
+ss_cold low   0.5 0.9938     0.9982 1.0002 1.0483 1.0007 0.9993 1.0401  1.0407 +0.06
+ss_cold low   1   0.9938     0.9982 0.9991 1.0315 1.0007 0.9993 1.0223  1.0234 +0.11
+ss_cold low   2   0.9938     0.9982 0.9986 0.9691 1.0007 0.9993 0.9601  0.9619 +0.19
+ff_hot  high  0.5 0.9700     0.9987 0.9951 0.9754 1.0004 0.9948 0.9357  0.9334 -0.25
+ff_hot  high  1   0.9700     0.9987 0.9968 0.9851 1.0004 0.9948 0.9466  0.9448 -0.19
+ff_hot  high  2   0.9700     0.9987 0.9975 1.0016 1.0003 0.9948 0.9631  0.9614 -0.18
+ff_hot  low   0.5 0.9816     0.9983 0.9857 0.9393 0.9992 0.9986 0.9052  0.9031 -0.24
+ff_hot  low   1   0.9816     0.9983 0.9919 0.9492 0.9992 0.9986 0.9206  0.9189 -0.19
+ff_hot  low   2   0.9816     0.9983 0.9951 0.9678 0.9993 0.9986 0.9416  0.9413 -0.03
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+
+Path gain at full scale
+-----------------------
+
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+tt      high  0.5 0.9749     0.9991 0.9976 1.0435 1.0013 0.9972 1.0125  1.0112 -0.13
+tt      high  1   0.9749     0.9991 0.9983 1.0324 1.0013 0.9972 1.0025  1.0016 -0.08
+tt      low   0.5 0.9866     0.9984 0.9951 1.0150 1.0011 0.9992 0.9952  0.9955 +0.03
+tt      low   1   0.9866     0.9984 0.9967 1.0060 1.0011 0.9992 0.9879  0.9887 +0.07
+ss_cold high  0.5 0.9821     0.9992 0.9987 1.0373 1.0008 0.9978 1.0150  1.0134 -0.16
+ss_cold high  1   0.9821     0.9992 0.9987 1.0198 1.0008 0.9978 0.9980  0.9968 -0.12
+ss_cold low   0.5 0.9938     0.9983 1.0002 1.0147 1.0007 0.9993 1.0068  1.0076 +0.07
+ss_cold low   1   0.9938     0.9983 0.9991 0.9995 1.0007 0.9993 0.9906  0.9918 +0.12
+ff_hot  high  0.5 0.9700     0.9986 0.9951 0.9831 1.0004 0.9948 0.9430  0.9406 -0.25
+ff_hot  high  1   0.9700     0.9986 0.9968 0.9898 1.0003 0.9948 0.9510  0.9490 -0.21
+ff_hot  high  2   0.9700     0.9986 0.9975 0.9959 1.0003 0.9948 0.9576  0.9551 -0.27
+ff_hot  low   0.5 0.9816     0.9983 0.9857 0.9463 0.9992 0.9986 0.9121  0.9101 -0.22
+ff_hot  low   1   0.9816     0.9983 0.9919 0.9537 0.9993 0.9986 0.9250  0.9235 -0.16
+ff_hot  low   2   0.9816     0.9983 0.9951 0.9631 0.9993 0.9986 0.9371  0.9370 -0.01
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+
+Offsets at I_X = 0
+------------------
+
+======= ===== ============== =============================== ================== ================ ================== ================
+Corner  Range X residue (uA) squarer linear term, k = 1 (uA) blocks, k = 1 (uA) path, k = 1 (uA) mirror offset (uA) path, k = 0 (uA)
+======= ===== ============== =============================== ================== ================ ================== ================
+tt      high  0.039          1.777                           1.74               1.732            0.083              0.056
+tt      low   0.039          0.438                           0.4                0.399            -0.034             -0.041
+ss_cold high  -0.019         1.341                           1.36               1.357            -0.152             -0.152
+ss_cold low   -0.019         0.329                           0.347              0.348            -0.034             -0.033
+ff_hot  high  0.208          3.549                           3.343              3.336            0.881              0.791
+ff_hot  low   0.208          0.784                           0.576              0.595            1.084              1.065
+======= ===== ============== =============================== ================== ================ ================== ================
