@@ -73,7 +73,7 @@ A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken 
 
 With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench runs as DC with the Newton iteration limit raised to 500, because its operating point needs about 200 iterations. A few of its points still fall back to gmin or source stepping. The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
 
-The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot with ``--schematic`` and writes the tables below with benches/budget/table.tcl.
+The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot with ``--schematic`` and writes the tables below with benches/budget/table.tcl. It took 6 min 40 s on one core at a time.
 
 Where the gain goes
 -------------------
@@ -146,7 +146,7 @@ All figures below come from one ``make budget`` at the commit that the tables na
 
 .. The tables below are written by benches/budget/table.tcl, which make budget runs.
 
-They were made by ``make budget`` at commit 49d7352, from the schematic with junction areas and estimated wire loads. Every gain is 1 when ideal.
+They were made by ``make budget`` at commit 08462ff, from the schematic with junction areas and estimated wire loads. Every gain is 1 when ideal.
 
 Levels
 ------
@@ -224,12 +224,12 @@ Squarer offsets
 ======= ===== ====================== =========== ======================= ========= ========== =========
 Corner  Range sum at rest over 2·I_B offset (uA) linear term, k = 1 (uA) (% of FS) k = 2 (uA) (% of FS)
 ======= ===== ====================== =========== ======================= ========= ========== =========
-tt      high  0.9886                 0.0         1.777                   0.89      2.151      1.08
-tt      low   0.9903                 0.0         0.438                   0.88      0.525      1.05
-ss_cold high  0.9844                 0.0         1.341                   0.67      1.457      0.73
-ss_cold low   0.9855                 0.0         0.329                   0.66      0.353      0.71
-ff_hot  high  0.9786                 0.0         3.549                   1.77      5.335      2.67
-ff_hot  low   0.9860                 0.0         0.784                   1.57      1.117      2.23
+tt      high  0.9886                 0.000       1.777                   0.89      2.151      1.08
+tt      low   0.9903                 0.000       0.438                   0.88      0.525      1.05
+ss_cold high  0.9844                 0.000       1.341                   0.67      1.457      0.73
+ss_cold low   0.9855                 0.000       0.329                   0.66      0.353      0.71
+ff_hot  high  0.9786                 0.000       3.549                   1.77      5.335      2.67
+ff_hot  low   0.9860                 0.000       0.784                   1.57      1.117      2.23
 ======= ===== ====================== =========== ======================= ========= ========== =========
 
 Output mirror
@@ -300,9 +300,9 @@ Offsets at I_X = 0
 ======= ===== ============== =============================== ================== ================ ================== ================
 Corner  Range X residue (uA) squarer linear term, k = 1 (uA) blocks, k = 1 (uA) path, k = 1 (uA) mirror offset (uA) path, k = 0 (uA)
 ======= ===== ============== =============================== ================== ================ ================== ================
-tt      high  0.039          1.777                           1.74               1.732            0.083              0.056
-tt      low   0.039          0.438                           0.4                0.399            -0.034             -0.041
-ss_cold high  -0.019         1.341                           1.36               1.357            -0.152             -0.152
+tt      high  0.039          1.777                           1.740              1.732            0.083              0.056
+tt      low   0.039          0.438                           0.400              0.399            -0.034             -0.041
+ss_cold high  -0.019         1.341                           1.360              1.357            -0.152             -0.152
 ss_cold low   -0.019         0.329                           0.347              0.348            -0.034             -0.033
 ff_hot  high  0.208          3.549                           3.343              3.336            0.881              0.791
 ff_hot  low   0.208          0.784                           0.576              0.595            1.084              1.065
