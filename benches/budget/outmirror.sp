@@ -40,13 +40,13 @@ bsumb sumb_sink 0 i = {rest}*4*(i(vsisqa) + i(vsisqb)) + (v(ix) - v(kg)*i(vsibo)
 vsuma suma suma_sink 0
 vsumb sumb sumb_sink 0
 
-* output mirror, z held at vcm by the next tile
+* output mirror, z held at vcm
 xdut vdd 0 iom suma sumb z atamul_outmirror
 vsz vcm z 0
 
-* a transient staircase, because no dc point of this bench converges, even by source stepping.
+* a transient staircase, because the first dc point of this bench failed even source stepping at tt.
 * each level is held 1 us and read at its end, from 1 us on, so the operating point is never read.
-* gear, as trapezoidal integration lets currents in the pickups drift after a large step
+* gear, as in the conveyor bench
 .option method=gear
 
 .control
