@@ -60,9 +60,9 @@ The table is spec/table.md of `signoff run signoff/atamul.toml` in the CI run of
 
 The row product_tt, the main function at typical, is met, and so is the product row at ss_cold. Feedthrough over mismatch, the product at ff_hot, the project's rows for k = ±2 and for the y range, and the model row are not. They stand on the pending list, so the verdict is SIGNOFF OPEN, which is not a sign-off.
 
-The output mirror is drawn, and doc/layout.rst describes its layout and its own configuration, signoff/atamul_outmirror.toml. The whole cell still simulates the output mirror's schematic.
+The output mirror is drawn, and doc/layout.rst describes its layout and its own configuration, signoff/atamul_outmirror.toml.
 
-The datasheet (doc/datasheet.rst) gives both ranges, the port matrix and the curves. The design review table, the review runs and the notes on design failures are under doc/.
+The datasheet (doc/datasheet.rst) gives both ranges, the port matrix and the curves. The design review table, the review runs, the gain budget by block and the notes on design failures are under doc/.
 
 ## Tools
 
@@ -73,6 +73,7 @@ The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT
     make          # netlists the leaves, simulates every bench at tt and prints the table
     make test     # measurement tests, then signoff run on every configuration; what CI runs
     make review   # the review runs of doc/review_runs.rst, outside CI
+    make budget   # the gain and offset budget by block, doc/gain_budget.rst, outside CI
     make plots    # the datasheet's plots, from the tt runs of the product and step benches
     make layout   # the drawn leaves, as build/layout/*.gds
     make layout-plot   # doc/atamul_outmirror_layout.png from the output mirror's GDS
