@@ -3,7 +3,7 @@ BENCHES := thd ac vgain feedthrough bias startup supply product step
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS := atamul_outmirror
+LAYOUTS := atamul_outmirror atamul_squarers
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export HOME ?= $(CURDIR)/build/home
 
