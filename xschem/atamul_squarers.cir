@@ -142,30 +142,4 @@ XTg2mbd g2mb rngb inb_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle un
 XTfsbn fb rng fsb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 $ passes low gate levels
 XTfsbp fb rngb fsb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ passes high gate levels
 XTfsbd fsb rngb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle units off
-
-* wire loads
-cw_ra ra vss 5f $ follower gates
-cw_rsa rsa vss 5f $ switched gates
-cw_g1a g1a vss 10f $ eight loop gates
-cw_g2a g2a vss 10f $ eight loop gates
-cw_g1ba g1ba vss 5f $ switched gates
-cw_g1ma g1ma vss 5f $ switched gates
-cw_g2ba g2ba vss 5f $ switched gates
-cw_g2ma g2ma vss 5f $ switched gates
-cw_ina_p ina_p vss 30f $ copy routes and sources
-cw_ina_n ina_n vss 30f $ copy routes and sources
-cw_fa fa vss 10f $ shunt gates
-cw_fsa fsa vss 10f $ switched shunt gates
-cw_rb rb vss 5f $ follower gates
-cw_rsb rsb vss 5f $ switched gates
-cw_g1b g1b vss 10f $ eight loop gates
-cw_g2b g2b vss 10f $ eight loop gates
-cw_g1bb g1bb vss 5f $ switched gates
-cw_g1mb g1mb vss 5f $ switched gates
-cw_g2bb g2bb vss 5f $ switched gates
-cw_g2mb g2mb vss 5f $ switched gates
-cw_inb_p inb_p vss 30f $ copy routes and sources
-cw_inb_n inb_n vss 30f $ copy routes and sources
-cw_fb fb vss 10f $ shunt gates
-cw_fsb fsb vss 10f $ switched shunt gates
 .ends

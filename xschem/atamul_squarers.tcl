@@ -81,16 +81,6 @@ foreach side {a b} {
     }
 }
 
-group "wire loads"
-foreach side {a b} {
-    foreach {net load reason} [list r$side 5f "follower gates" rs$side 5f "switched gates" \
-            g1$side 10f "eight loop gates" g2$side 10f "eight loop gates" \
-            g1b$side 5f "switched gates" g1m$side 5f "switched gates" g2b$side 5f "switched gates" g2m$side 5f "switched gates" \
-            in${side}_p 30f "copy routes and sources" in${side}_n 30f "copy routes and sources" f$side 10f "shunt gates" \
-            fs$side 10f "switched shunt gates"] {
-        device "cw_$net $net vss $load" $reason
-    }
-}
 lappend lines ".ends"
 
 set handle [open [lindex $argv 0] w]
