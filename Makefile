@@ -62,9 +62,9 @@ build/layout/%.gds: layout/%.tcl
 	@! grep -E 'Error|error:|not in the edit cell|can.t change ids|must be at least' build/layout/$*.log || { echo "magic failed on $<" >&2; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout for $*" >&2; exit 1; }
 
-# layout plot for the documents, committed as doc/atamul_outmirror_layout.png
-layout-plot: build/layout/atamul_outmirror.gds
-	$(PYTHON_EXE) doc/layout_plots.py $< doc/atamul_outmirror_layout.png
+# layout plots for the documents, committed as doc/*_layout.png
+layout-plot: $(LAYOUTS:%=build/layout/%.gds)
+	$(PYTHON_EXE) doc/layout_plots.py $(foreach leaf,$(LAYOUTS),build/layout/$(leaf).gds doc/$(leaf)_layout.png)
 
 # every bench at the typical corner, and the table of what they print
 # signoff sim exits 1 when a row is missed, which the table shows; a bench that measures

@@ -1,4 +1,4 @@
-"""Draws a drawn leaf's GDS as a PNG for the documents: python3 layout_plots.py LEAF.gds OUT.png"""
+"""Draws drawn leaves' GDS as PNGs for the documents: python3 layout_plots.py LEAF.gds OUT.png [LEAF.gds OUT.png ...]"""
 import sys
 
 import klayout.db as db
@@ -17,7 +17,7 @@ LAYERS = [
 ]
 
 
-def main(source, target, width=900):
+def main(source, target, size=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -38,12 +38,15 @@ def main(source, target, width=900):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     box = view.cellview(index).cell.dbbox().enlarged(1.0, 1.0)
-    height = int(width * box.height() / box.width())
+    # the longer side is drawn at size pixels, so a tall leaf stays as small as a wide one
+    scale = size / max(box.width(), box.height())
+    width, height = int(box.width() * scale), int(box.height() * scale)
     view.zoom_box(box)
     view.save_image(target, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: layout_plots.py LEAF.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3 or len(sys.argv) % 2 != 1:
+        raise SystemExit("usage: layout_plots.py LEAF.gds OUT.png [LEAF.gds OUT.png ...]")
+    for source, target in zip(sys.argv[1::2], sys.argv[2::2]):
+        main(source, target)

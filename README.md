@@ -60,13 +60,13 @@ The table is spec/table.md of `signoff run signoff/atamul.toml` in the CI run of
 
 The row product_tt, the main function at typical, is met, and so is the product row at ss_cold. Feedthrough over mismatch, the product at ff_hot, the project's rows for k = ±2 and for the y range, and the model row are not. They stand on the pending list, so the verdict is SIGNOFF OPEN, which is not a sign-off.
 
-The output mirror is drawn, and doc/layout.rst describes its layout and its own configuration, signoff/atamul_outmirror.toml. The whole cell still simulates the output mirror's schematic.
+The output mirror and the squarer pair are drawn, and doc/layout.rst describes their layouts and their own configurations, signoff/atamul_outmirror.toml and signoff/atamul_squarers.toml. The whole-cell configuration simulates both from their extracted layouts, which the table above predates.
 
 The datasheet (doc/datasheet.rst) gives both ranges, the port matrix and the curves. The design review table, the review runs and the notes on design failures are under doc/.
 
 ## Tools
 
-The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT, tclsh with tcllib, GNU make and `signoff`, the sign-off command installed on the machine. `signoff run` judges the project against the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which holds every row, part and planted fault that is not met or not built yet, with its reason. gnuplot draws the datasheet's plots (`make plots`), and Python with the klayout module ($PYTHON_EXE) the layout plot (`make layout-plot`), and neither is needed for anything else.
+The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT, tclsh with tcllib, GNU make and `signoff`, the sign-off command installed on the machine. `signoff run` judges the project against the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which holds every row, part and planted fault that is not met or not built yet, with its reason. gnuplot draws the datasheet's plots (`make plots`), and Python with the klayout module ($PYTHON_EXE) the layout plots (`make layout-plot`), and neither is needed for anything else.
 
 ## Use
 
@@ -75,6 +75,6 @@ The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT
     make review   # the review runs of doc/review_runs.rst, outside CI
     make plots    # the datasheet's plots, from the tt runs of the product and step benches
     make layout   # the drawn leaves, as build/layout/*.gds
-    make layout-plot   # doc/atamul_outmirror_layout.png from the output mirror's GDS
+    make layout-plot   # doc/*_layout.png from the GDS of the drawn leaves
 
 `bash .ci/run` installs the Debian packages that the build uses, sets an empty HOME and calls `make test`.
