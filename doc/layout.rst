@@ -171,7 +171,7 @@ The three matched groups are stacked on the left, with the pfet feeds at the top
 Rows and centroid order
 -----------------------
 
-Every loop unit is one finger of 10 by 2 um (nfet_01v8_lvt), every shunt unit ten fingers of 8.5 by 1.4 um (nfet_01v8) and every feed unit two fingers of 16 by 2 um (pfet_01v8). The units of a row are spaced by 0.5 um of diffusion and have the same orientation. Each row ends in a dummy of the same width and length on both sides, one finger for the loop and feed rows and two for the shunt rows. A dummy has its gate contact on the outer side, and its gate, source and drain are tied on metal1 to the guard ring beside it, so lvs drops it.
+Units are named after the schematic's instances without the leading X. Every loop unit is one finger of 10 by 2 um (nfet_01v8_lvt), every shunt unit ten fingers of 8.5 by 1.4 um (nfet_01v8) and every feed unit two fingers of 16 by 2 um (pfet_01v8). The units of a row are spaced by 0.5 um of diffusion and have the same orientation. Each row ends in a dummy of the same width and length on both sides, one finger for the loop and feed rows and two for the shunt rows. A dummy has its gate contact on the outer side, and its gate, source and drain are tied on metal1 to the guard ring beside it, so lvs drops it.
 
 The 32 loop units form two rows of 16. Each of the eight loop devices (MB1, M1, MB2 and M2 of each squarer) has two units in each row, at positions mirrored about the vertical centre line, so the centroid of every device is the centre of the array. The upper row is ABBA by groups of four, and the lower row is the upper one with A and B exchanged (BAAB). Positions are counted from the left, dummies excluded.
 
@@ -203,7 +203,7 @@ The 16 shunt units form a latin square of four rows, in which every shunt device
    * - 4
      - NLCb4, NLb4, NLa4, NLCa4
 
-The 24 feed units form two rows of 12, one for each bias pin, so that each row has one gate net. The upper row holds the diode XPDa and the eleven units on isqa, the lower row XPDb and the eleven on isqb. Each squarer takes two of its four units for MB1 (and for MB2) from either row, as the cross-fed schematic does, at positions mirrored about the centre line.
+The 24 feed units form two rows of 12, one for each bias pin, so that each row has one gate net. The upper row holds the diode PDa and the eleven units on isqa, the lower row PDb and the eleven on isqb. Each squarer takes two of its four units for MB1 (and for MB2) from either row, as the cross-fed schematic does, at positions mirrored about the centre line.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ Wiring
 
 Even columns of a unit are its sources and odd columns its drains. Every row of a matched group carries metal2 straps over its diffusion, one for each source and drain net of the row, and every column has exactly one via to each strap of its own net. No unit is fed through another unit's contacts, and the units of one device have the same contacts to their nets. The loop rows carry ten straps 1 um apart (suma, g1a, g2a, ina_p, ina_n, inb_n, inb_p, g2b, g1b, sumb from the top), the shunt rows six 1.3 um apart (vss, the four input nets, vss) and the feed rows ten 1.5 um apart (vdd, eight drain nets, vdd).
 
-The gates of a unit are joined by a metal1 bar over its contacts, and one metal1 stub runs from the bar to a metal2 gate line with one via. The gate lines lie between the two rows that face each other: twelve at 0.8 um pitch between the loop rows (one for each of the twelve loop gate nets), four between each pair of shunt rows (fa, fsa, fsb, fb) and two between the feed rows (isqb, isqa). The always-on units and the switched units of one loop device are on different gate nets, so each net has its own line, with vias only on its own units. The diode connections of MB1, MB2, XPDa and XPDb are made at the trunks.
+The gates of a unit are joined by a metal1 bar over its contacts, and one metal1 stub runs from the bar to a metal2 gate line with one via. The gate lines lie between the two rows that face each other: twelve at 0.8 um pitch between the loop rows (one for each of the twelve loop gate nets), four between each pair of shunt rows (fa, fsa, fsb, fb) and two between the feed rows (isqb, isqa). The always-on units and the switched units of one loop device are on different gate nets, so each net has its own line, with vias only on its own units. The diode connections of MB1, MB2, PDa and PDb are made at the trunks.
 
 The small devices of the range switching and the level shift have their source and drain columns extended down on metal1 to metal2 tracks under their row, and their gate stubs up to lines above it. Every strap, line and track runs on metal2 from its leftmost via to the trunk of its net in the channel, where it ends with a via. The top plate of each lead capacitor reaches the fa or fb trunk on metal4, and the bottom plate reaches the ina_p or inb_p trunk on metal4 from the contact column that the generator draws on its right, over the top of the capacitor.
 
@@ -242,7 +242,7 @@ The ports are labelled on metal3 at the top end of their trunks, in the order of
 Checks
 ------
 
-The leaf has a configuration of its own, signoff/atamul_squarers.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/squarers_gain.sp, sinks I_B/4 from isqa and from isqb by ideal sources (I_B = 100 uA) and sets the high range (rng at vdd, rngb at 0 V). Squarer A gets I_X + I_G into ina_p against ina_n and squarer B gets I_X − I_G into inb_p against inb_n, as ideal push-pull currents on a common part of 36 uA into both nodes of each pair, as the conveyors deliver it. I_G is k·I_B for k = 0.5, 1 and 2, I_X runs over ±200 uA in 25 uA steps, and points with |I_X| + |I_G| above 4·I_B are skipped (none at this I_B), as is I_X = 0. Voltage sources hold suma and sumb 0.57 V under vdd. The bench prints the worst |2(I_suma − I_sumb)/(k·I_X) − 1| as gain_err_pct, the secant gain 2ΔI/(k·ΔI_X) over I_X = ±100 uA at k = 1 as slope_gain, and 2(I_suma − I_sumb) at I_X = 0 and k = 1 as offset_ua. The limit, 0.8 %, is the squarer pair's share of the gain budget in Atamul architecture, section Revision after the first cut.
+The leaf has a configuration of its own, signoff/atamul_squarers.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/squarers_gain.sp, sinks I_B/4 from isqa and from isqb by ideal sources (I_B = 100 uA) and sets the high range (rng at vdd, rngb at 0 V). Squarer A gets I_X + I_G into ina_p against ina_n and squarer B gets I_X − I_G into inb_p against inb_n, as ideal push-pull currents on a common part of 36 uA into both nodes of each pair, as the conveyors deliver it. I_G is k·I_B for k = 0.5, 1 and 2, I_X runs over ±200 uA in 25 uA steps, and points with |I_X| + |I_G| above 4·I_B are skipped (none at this I_B), as is I_X = 0. Voltage sources hold suma and sumb 0.57 V under vdd. The bench prints the worst |2(I_suma − I_sumb)/(k·I_X) − 1| as gain_err_pct, the secant gain 2Δ(I_suma − I_sumb)/(k·ΔI_X) between I_X = −100 and +100 uA at k = 1 as slope_gain, and 2(I_suma − I_sumb) at I_X = 0 and k = 1 as offset_ua. The limit, 0.8 %, is the squarer pair's share of the gain budget in Atamul architecture, section Revision after the first cut.
 
 The figures below come from ``signoff run signoff/atamul_squarers.toml`` at commit 8457a1c, and the schematic column from ``signoff sim signoff/atamul_squarers.toml squarers_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_squarers.toml atamul_squarers`` writes the extracted netlist in seconds for a quick look.
 
