@@ -93,7 +93,7 @@ The ports are labelled in the top cell in the order of the schematic.
 Checks
 ------
 
-The leaf has a configuration of its own, signoff/atamul_outmirror.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/outmirror_gain.sp, draws sums of 0.5 to 3.5·I_B (I_B = 100 uA) from suma and sumb in steps of 0.5·I_B, holds z at vdd/2 and draws 20 uA from iom, as the bias block does. It prints the worst |I_Z / (2(I_suma − I_sumb)) − 1| over the 42 points with unequal sums as gain_err_pct, and the largest |I_Z| at equal sums as offset_ua. The limit, 0.2 %, is the output mirror's share of the gain budget in Atamul architecture, section Revision after the first cut.
+The leaf has a configuration of its own, signoff/atamul_outmirror.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/outmirror_gain.sp, draws sums of 0.5 to 3.5·I_B (I_B = 100 uA) from suma and sumb in steps of 0.5·I_B, holds z at vdd/2 and draws 20 uA from iom, as the bias block does. It prints the worst \|I_Z / (2(I_suma − I_sumb)) − 1\| over the 42 points with unequal sums as gain_err_pct, and the largest \|I_Z\| at equal sums as offset_ua. The limit, 0.2 %, is the output mirror's share of the gain budget in Atamul architecture, section Revision after the first cut.
 
 The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at commit 44c021e, and the schematic column from ``signoff sim signoff/atamul_outmirror.toml outmirror_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_outmirror.toml atamul_outmirror`` writes the extracted netlist in seconds for a quick look.
 
@@ -242,7 +242,7 @@ The ports are labelled on metal3 at the top end of their trunks, in the order of
 Checks
 ------
 
-The leaf has a configuration of its own, signoff/atamul_squarers.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/squarers_gain.sp, sinks I_B/4 from isqa and from isqb by ideal sources (I_B = 100 uA) and sets the high range (rng at vdd, rngb at 0 V). Squarer A gets I_X + I_G into ina_p against ina_n and squarer B gets I_X − I_G into inb_p against inb_n, as ideal push-pull currents on a common part of 36 uA into both nodes of each pair, as the conveyors deliver it. I_G is k·I_B for k = 0.5, 1 and 2, I_X runs over ±200 uA in 25 uA steps, and points with |I_X| + |I_G| above 4·I_B are skipped (none at this I_B), as is I_X = 0. Voltage sources hold suma and sumb 0.57 V under vdd. The bench prints the worst |2(I_suma − I_sumb)/(k·I_X) − 1| as gain_err_pct, the secant gain 2Δ(I_suma − I_sumb)/(k·ΔI_X) between I_X = −100 and +100 uA at k = 1 as slope_gain, and 2(I_suma − I_sumb) at I_X = 0 and k = 1 as offset_ua. The limit, 0.8 %, is the squarer pair's share of the gain budget in Atamul architecture, section Revision after the first cut.
+The leaf has a configuration of its own, signoff/atamul_squarers.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/squarers_gain.sp, sinks I_B/4 from isqa and from isqb by ideal sources (I_B = 100 uA) and sets the high range (rng at vdd, rngb at 0 V). Squarer A gets I_X + I_G into ina_p against ina_n and squarer B gets I_X − I_G into inb_p against inb_n, as ideal push-pull currents on a common part of 36 uA into both nodes of each pair, as the conveyors deliver it. I_G is k·I_B for k = 0.5, 1 and 2, I_X runs over ±200 uA in 25 uA steps, and points with \|I_X\| + \|I_G\| above 4·I_B are skipped (none at this I_B), as is I_X = 0. Voltage sources hold suma and sumb 0.57 V under vdd. The bench prints the worst \|2(I_suma − I_sumb)/(k·I_X) − 1\| as gain_err_pct, the secant gain 2Δ(I_suma − I_sumb)/(k·ΔI_X) between I_X = −100 and +100 uA at k = 1 as slope_gain, and 2(I_suma − I_sumb) at I_X = 0 and k = 1 as offset_ua. The limit, 0.8 %, is the squarer pair's share of the gain budget in Atamul architecture, section Revision after the first cut.
 
 The figures below come from ``signoff run signoff/atamul_squarers.toml`` at commit 8457a1c, and the schematic column from ``signoff sim signoff/atamul_squarers.toml squarers_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_squarers.toml atamul_squarers`` writes the extracted netlist in seconds for a quick look.
 
@@ -286,7 +286,7 @@ The figures below come from ``signoff run signoff/atamul_squarers.toml`` at comm
      - 1.014
      - 1.82 uA
 
-The row misses its limit at every corner, on the schematic as on the layout, and the layout moves the figure by 0.2 points at most. Two known properties of the squarers make up the figure. The pair's gain is its γ, the secant gain above, which the ibo copy takes out in the cell. The squarers' linear term leaves an offset between the sums that follows I_G, which counts against the smallest product, so the worst point is always |I_X| = 25 uA. The row stands on the pending list with these figures.
+The row misses its limit at every corner, on the schematic as on the layout, and the layout moves the figure by 0.2 points at most. Two known properties of the squarers make up the figure. The pair's gain is its γ, the secant gain above, which the ibo copy takes out in the cell. The squarers' linear term leaves an offset between the sums that follows I_G, which counts against the smallest product, so the worst point is always \|I_X\| = 25 uA. The row stands on the pending list with these figures.
 
 The wiring capacitance of the layout is far above the schematic's estimated loads, which left the schematic when the leaf was drawn. The extracted figure is the whole capacitance of each net to every other net, the rails included. Of the 248 fF on ina_p, 59 fF lie to fa, across the 1 pF lead capacitor XLEADa, and 40 fF to ina_n.
 
