@@ -26,19 +26,25 @@ xdut vdd 0 isqa isqb rng rngb ina_p ina_n inb_p inb_n suma sumb atamul_squarers
 .control
 set num_threads=1
 let worst = 0
+
+* the gain at each |i_x| is the secant from -i_x to +i_x, so the offset that follows i_g,
+* which is even in i_x, stays out of it and is printed on its own
 foreach k 0.5 2 1
   alter vig = $k*100u
   dc vix -200u 200u 25u
-  let ix = v(ix)
-  let used = (abs(ix) gt 1n) * ((abs(ix) + $k*100u) le 400.001u)
   let difference = 2*(i(vsa) - i(vsb))
-  let error = abs(difference/($k*ix + (1 - used)) - 1)*used
-  let kworst = vecmax(error)
-  if kworst > worst
-    let worst = kworst
+  let step = 1
+  while step le 8
+    let amplitude = step*25u
+    if (amplitude + $k*100u) le 400.001u
+      let secant = (difference[8+step] - difference[8-step])/(2*$k*amplitude)
+      let error = abs(secant - 1)
+      if error > worst
+        let worst = error
+      end
+    end
+    let step = step + 1
   end
-  let kworst_pct = 100*kworst
-  echo "worst gain error at k of $k: $&kworst_pct %"
 end
 
 * offset at i_x = 0 and secant gain over +-100 ua, from the last sweep (k = 1)
