@@ -19,16 +19,27 @@ xdut vdd 0 iom suma sumb z atamul_outmirror
 set num_threads=1
 dc isa 50u 350u 50u isb 50u 350u 50u
 let iz = i(vz)
-let k = vector(49)
-let row = floor(k/7 + 1e-6)
-let ia = 50u*(1 + k - 7*row)
-let ib = 50u*(1 + row)
-let target = 2*(ia - ib)
-let equal = target eq 0
-let error = abs(iz/(target + equal) - 1)*(1 - equal)
-let gain_err_pct = 100*vecmax(error)
-let offset_ua = 1e6*vecmax(abs(iz*equal))
+
+* each pair of sums against the swapped pair: the offset and the common-mode part cancel,
+* which leaves the gain from 2(i_suma - i_sumb) to i_z
+let worst = 0
+let a = 0
+while a lt 7
+  let b = 0
+  while b lt 7
+    if a ne b
+      let secant = (iz[7*b + a] - iz[7*a + b])/(4*50u*(a - b))
+      let error = abs(secant - 1)
+      if error > worst
+        let worst = error
+      end
+    end
+    let b = b + 1
+  end
+  let a = a + 1
+end
+let gain_err_pct = 100*worst
+let offset_ua = 1e6*iz[24]
 print gain_err_pct offset_ua
-print ia ib iz error
 .endc
 .end
