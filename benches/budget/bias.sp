@@ -4,9 +4,10 @@ atamul_bias budget: i_b as the squarers receive it, i(ibo) and their ratio in ea
 .func corner(typical, slow, fast) {vdd < 1.7 ? slow : vdd > 1.9 ? fast : typical}
 .param rng=1
 .param isq_high={corner(0.563, 0.360, 0.787)} isq_low={corner(0.686, 0.468, 0.941)}
-.param ic_level={corner(0.702, 0.481, 0.960)}
-.param om_level={corner(0.924, 0.678, 1.162)}
+.param ic_high={corner(0.703, 0.483, 0.960)} ic_low={corner(0.747, 0.523, 1.014)}
+.param om_level={corner(0.926, 0.679, 1.163)}
 .param isq_level={rng > 0.5 ? isq_high : isq_low}
+.param ic_level={rng > 0.5 ? ic_high : ic_low}
 
 * supplies and drivers
 vvdd vdd 0 {vdd}

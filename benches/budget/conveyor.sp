@@ -3,10 +3,10 @@ atamul_conveyor budget: gain and zero-input residue of the x and g copies
 * the three corners have three supplies, so vdd picks the level of each
 .func corner(typical, slow, fast) {vdd < 1.7 ? slow : vdd > 1.9 ? fast : typical}
 .param rng=1 fs=200u dwell=1u edge=20n
-.param l_high={corner(0.398, 0.338, 0.522)} l_low={corner(0.397, 0.337, 0.507)}
-.param s_ohm_high={corner(437, 461, 426)} s_ohm_low={corner(1721, 1819, 1671)}
+.param l_high={corner(0.493, 0.419, 0.593)} l_low={corner(0.494, 0.419, 0.606)}
+.param s_ohm_high={corner(436, 462, 423)} s_ohm_low={corner(1742, 1843, 1694)}
 .param isq_high={corner(0.563, 0.360, 0.787)} isq_low={corner(0.686, 0.468, 0.941)}
-.param om_level={corner(0.924, 0.678, 1.162)}
+.param om_level={corner(0.926, 0.679, 1.163)}
 .param l_level={rng > 0.5 ? l_high : l_low}
 .param s_ohm={rng > 0.5 ? s_ohm_high : s_ohm_low}
 .param isq_level={rng > 0.5 ? isq_high : isq_low}

@@ -5,9 +5,10 @@ atamul_outmirror budget: gain from the sums to z, and offset with equal sums at 
 .func corner(typical, slow, fast) {vdd < 1.7 ? slow : vdd > 1.9 ? fast : typical}
 .param rng=1 fs=200u dwell=1u edge=20n
 .param isq_high={corner(0.563, 0.360, 0.787)} isq_low={corner(0.686, 0.468, 0.941)}
-.param rest_high={corner(0.989, 0.984, 0.979)} rest_low={corner(0.990, 0.986, 0.986)}
-.param ic_level={corner(0.702, 0.481, 0.960)}
+.param rest_high={corner(0.992, 0.988, 0.988)} rest_low={corner(0.994, 0.989, 0.989)}
+.param ic_high={corner(0.703, 0.483, 0.960)} ic_low={corner(0.747, 0.523, 1.014)}
 .param isq_level={rng > 0.5 ? isq_high : isq_low}
+.param ic_level={rng > 0.5 ? ic_high : ic_low}
 .param rest={rng > 0.5 ? rest_high : rest_low}
 
 * supplies and drivers

@@ -1,14 +1,18 @@
 atamul_squarers budget: gain of the pair against i(ibo)/i_b, and its linear term
 * levels of the neighbouring leaves at tt, ss_cold and ff_hot, read off the whole cell. each conveyor
-* copy carries the class-ab common part sqrt(q^2 + i^2/4) + standing, fitted to the cell's copies
+* copy carries the class-ab common part sqrt(q^2 + i^2/4) + standing, fitted to the cell's copies in each range
 * the three corners have three supplies, so vdd picks the level of each
 .func corner(typical, slow, fast) {vdd < 1.7 ? slow : vdd > 1.9 ? fast : typical}
 .param rng=1
-.param drop_high={corner(0.747, 0.641, 0.923)} drop_low={corner(0.740, 0.635, 0.877)}
-.param q={corner(30.5u, 22.8u, 45.1u)} standing={corner(6.0u, 5.0u, 7.3u)}
-.param ic_level={corner(0.702, 0.481, 0.960)}
-.param om_level={corner(0.924, 0.678, 1.162)}
+.param drop_high={corner(0.570, 0.488, 0.711)} drop_low={corner(0.565, 0.483, 0.702)}
+.param q_high={corner(30.0u, 22.1u, 45.0u)} q_low={corner(16.0u, 11.7u, 24.1u)}
+.param standing_high={corner(5.9u, 4.8u, 7.2u)} standing_low={corner(3.0u, 2.5u, 3.8u)}
+.param ic_high={corner(0.703, 0.483, 0.960)} ic_low={corner(0.747, 0.523, 1.014)}
+.param om_level={corner(0.926, 0.679, 1.163)}
 .param sum_drop={rng > 0.5 ? drop_high : drop_low}
+.param ic_level={rng > 0.5 ? ic_high : ic_low}
+.param q={rng > 0.5 ? q_high : q_low}
+.param standing={rng > 0.5 ? standing_high : standing_low}
 
 * supplies and drivers
 vvdd vdd 0 {vdd}
