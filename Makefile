@@ -1,6 +1,7 @@
 LEAVES := atamul_bias atamul_conveyor atamul_squarers atamul_outmirror
 BENCHES := thd ac vgain feedthrough bias startup supply product step
 BUDGET := budget_levels budget_bias budget_conveyor budget_squarers budget_outmirror budget_path
+BUDGET_CELL := budget_levels budget_path
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -115,13 +116,16 @@ review-bias: netlists
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/atamul.toml review_bias_corner --corner $$corner --schematic || exit 1; done
 
 # gain and offset budget by block, doc/gain_budget.rst, outside CI
-# each run has its own folder, because signoff sim empties the folder that it writes
-budget: netlists
+# each run has its own folder, because signoff sim empties the folder that it writes.
+# the whole-cell benches see the drawn output mirror extracted, as the cell is signed off, and the
+# block benches see every leaf as schematic
+budget: netlists layout
 	@rm -rf build/budget
 	@mkdir -p build/budget
 	@for corner in tt ss_cold ff_hot; do for bench in $(BUDGET); do \
 	  echo "simulating $$bench at $$corner"; \
-	  signoff sim signoff/atamul.toml $$bench --corner $$corner --schematic --out build/budget/$$bench.$$corner \
+	  case " $(BUDGET_CELL) " in *" $$bench "*) view= ;; *) view=--schematic ;; esac; \
+	  signoff sim signoff/atamul.toml $$bench --corner $$corner $$view --out build/budget/$$bench.$$corner \
 	    > build/budget/$$bench.$$corner.log 2>&1 || { cat build/budget/$$bench.$$corner.log; exit 1; }; \
 	done; done
 	tclsh benches/budget/table.tcl build/budget doc/gain_budget.rst "make budget" "$$(git describe --always --dirty --abbrev=7)"
