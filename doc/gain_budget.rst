@@ -35,7 +35,7 @@ The G gain is taken from zero because the residue of the G copies shifts the cur
 Benches
 -------
 
-Each block bench holds one leaf and an atamul_bias instance, so that the corner moves the currents as it does in the cell. The other ports are driven or loaded by sources at the levels that the neighbouring leaves give them. budget_levels reads those levels off the whole cell, and the decks hold them as .param lines, one value per corner. The three corners have three supplies, so vdd picks the value. At another supply a deck takes the nearest corner's levels, which are not the cell's. When a change to the design moves a level, the .param lines are edited to match the Levels table below. The squarer inputs are driven with each copy's class-AB common part, sqrt(q² + i²/4) plus a standing current, with q and the standing current solved from the cell's copies.
+Each block bench holds one leaf and an atamul_bias instance, so that the corner moves the currents as it does in the cell. The other ports are driven or loaded by sources at the levels that the neighbouring leaves give them. budget_levels reads those levels off the whole cell, and the decks hold them as .param lines, one value per corner and, where the range moves a level, one per range. The three corners have three supplies, so vdd picks the value. At another supply a deck takes the nearest corner's levels, which are not the cell's. When a change to the design moves a level, the .param lines are edited to match the Levels table below. The squarer inputs are driven with each copy's class-AB common part, sqrt(q² + i²/4) plus a standing current, with q and the standing current solved in each range from the cell's copies at I_X = 0 and ±FS, because the conveyor biases switch with range. The Levels table gives the cell's common part at ±FS/2 less this fit.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ Each block bench holds one leaf and an atamul_bias instance, so that the corner 
      - Stimulus
      - Analysis
    * - budget_levels
-     - whole cell in the fixture
-     - I_X at 0 and ±FS, k = 0
+     - whole cell in the fixture, output mirror extracted
+     - I_X at 0, ±FS and ±FS/2, k = 0
      - transient staircase
    * - budget_bias
      - atamul_bias
@@ -65,7 +65,7 @@ Each block bench holds one leaf and an atamul_bias instance, so that the corner 
      - I_X over ±FS at k = 0.5, 1 and 2, z moved ±50 mV
      - transient staircase
    * - budget_path
-     - whole cell in the fixture
+     - whole cell in the fixture, output mirror extracted
      - I_X over ±FS at k = 0.5, 1 and 2, I_X = 0 at k = 0, ±1 and ±2
      - transient staircase
 
@@ -73,83 +73,23 @@ A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken 
 
 With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench runs as DC with the Newton iteration limit raised to 500, because its operating point needs about 200 iterations. A few of its points still fall back to gmin or source stepping. The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
 
-The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot with ``--schematic`` and writes the tables below with benches/budget/table.tcl. It took 6 min 40 s on one core at a time.
+The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot and writes the tables of the present budget with benches/budget/table.tcl. The block benches run with ``--schematic``. budget_levels and budget_path simulate the whole cell as it is signed off, with the drawn output mirror extracted from its layout, so ``make budget`` builds the layout first.
 
-Where the gain goes
--------------------
+Present budget
+--------------
 
-At k = 1 in the high range, at mid-scale, the factors are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - I(ibo)/I_B
-     - X
-     - G
-     - γ
-     - mirror
-     - load
-     - product
-     - path
-   * - tt
-     - 0.9749
-     - 0.9993
-     - 0.9983
-     - 1.0453
-     - 1.0013
-     - 0.9972
-     - 1.0151
-     - 1.0145
-   * - ss_cold
-     - 0.9821
-     - 0.9994
-     - 0.9987
-     - 1.0544
-     - 1.0008
-     - 0.9978
-     - 1.0320
-     - 1.0314
-   * - ff_hot
-     - 0.9700
-     - 0.9987
-     - 0.9968
-     - 0.9851
-     - 1.0004
-     - 0.9948
-     - 0.9466
-     - 0.9448
-
-The product of the block gains lies within 0.27 % of the path gain at every corner, range and k, at mid-scale and at full scale, so the blocks account for the path.
-
-The squarer pair sets the spread. At mid-scale and k = 1, γ is 1.045 at tt, 1.054 at ss_cold and 0.985 at ff_hot in the high range, and 1.018, 1.032 and 0.949 in the low range, a spread of 7 to 9 % between ss_cold and ff_hot against the ±0.8 % that Atamul architecture (section Revision after the first cut) allows the squarer pair. γ also moves within a corner. At ss_cold in the high range it falls from 1.073 at k = 0.5 to 0.986 at k = 2, and the secant at full scale lies 1 to 3.3 % under the slope at mid-scale at tt and ss_cold. At ff_hot γ is under 1 and rises with k.
-
-The ibo ratio comes next. I(ibo)/I_B is 0.9749, 0.9821 and 0.9700 in the high range and 0.9866, 0.9938 and 0.9816 in the low range, so it moves by 1.2 % over the corners in each range against the ±0.3 % allowed, and the two ranges differ by 1.2 % at each corner.
-
-The conveyors and the mirror cost little at tt and ss_cold. The X copies give 0.998 to 0.999. The G copies give 0.986 to 1.000, set by their residue. At ff_hot a residue of 0.208 uA costs 1.4 % at k = 0.5 in the low range, where I_G is 17 uA, and the G gain at k = −1 is 1.0046 there, a step between the signs of k. The mirror gives 0.999 to 1.001 with z at vcm. The next tile's X resistance of 0.69 to 0.88 kOhm, through the mirror's output conductance of 0.8 to 6.8 uS, costs 0.07 to 0.52 %, most at ff_hot in the high range. The budget in Atamul architecture has no term for this load.
-
-Against 1.000, the high range at k = 1 reads +1.5 % at tt, +3.1 % at ss_cold and −5.5 % at ff_hot. Of these, γ gives +4.5, +5.4 and −1.5 %, the ibo ratio −2.5, −1.8 and −3.0 %, and the conveyors, mirror and load together −0.4, −0.3 and −0.9 %.
-
-Atamul architecture, section Revision after the first cut, quotes slopes of 1.020, 1.086 and 0.926 at tt, ss_cold and ff_hot for I_X up to 80 uA. The slopes here are taken at ±FS/2, a different part of the transfer, and the two sets are not compared.
-
-Where the offsets go
---------------------
-
-With I_X = 0 the output follows k. The squarers' linear term, the part of 2(I_suma − I_sumb) that is odd in I_G, is 1.78 uA (0.89 % of FS) at tt, 1.34 uA (0.67 %) at ss_cold and 3.55 uA (1.77 %) at ff_hot at k = 1 in the high range, and 1.08, 0.73 and 2.67 % of FS at k = 2. The low range gives about the same share of its full scale (0.66 to 1.57 % at k = 1). The X copies' residue δ_X subtracts k·δ_X from the output. It is 0.039 uA at tt, −0.019 uA at ss_cold and 0.208 uA at ff_hot, the same in every copy pair of both conveyors, and it reaches 0.42 % of the low range's full scale at ff_hot. The linear term less δ_X, through the mirror, gives the path's output at k = 1 within 0.02 uA.
-
-The static offset (k = 0) is the mirror's. With z at vcm it is 0.08 uA at tt, −0.15 uA at ss_cold and 0.88 uA at ff_hot in the high range, and 1.08 uA at ff_hot in the low range, which is 2.2 % of that range's full scale. The trim of XNFA that cancels it (notes on design failures, Output offset hidden by the load) holds at tt only.
-
-What was run
-------------
-
-All figures below come from one ``make budget`` at the commit that the tables name, whose circuits are those of commit 91ef641. They are nominal: no mismatch sample, no extracted layout, the corner's own supply only, and y at vcm. Negative k is covered only by the G gain at k = −1 and by the linear terms.
+All figures of this section come from one ``make budget`` at the commit that the tables name, on the circuits of that commit. They are nominal: no mismatch sample, the corner's own supply only, and y at vcm. Negative k is covered only by the G gain at k = −1 and by the linear terms.
 
 .. The tables below are written by benches/budget/table.tcl, which make budget runs.
+.. End of the tables written by benches/budget/table.tcl.
 
-They were made by ``make budget`` at commit 08462ff, from the schematic with junction areas and estimated wire loads. Every gain is 1 when ideal.
+First cut
+---------
+
+The tables below are the budget of the first cut, kept as the record before the changes of commit 3326d21 and the extracted output mirror. They were made by ``make budget`` at commit 08462ff, on the circuits of commit 91ef641, from the schematic with junction areas and estimated wire loads. Every leaf, the whole cell included, was simulated with ``--schematic``, the copies' common part was solved in the high range alone and used in both, and the Levels table has no column for its fit at ±FS/2.
 
 Levels
-------
+~~~~~~
 
 ======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== =============
 Corner  Range l (V) s (Ohm) sums under vdd (V) sum at rest over 2·I_B isqa, isqb (V) icx, icg (V) iom (V) q (uA) standing (uA)
@@ -163,7 +103,7 @@ ff_hot  low   0.507 1672    0.877              0.9860                 0.941     
 ======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== =============
 
 Bias
-----
+~~~~
 
 ======= ===== ======== =========== ========== ==================== ==================
 Corner  Range I_B (uA) I(ibo) (uA) I(ibo)/I_B I(ibo) high over low conveyor bias (uA)
@@ -177,7 +117,7 @@ ff_hot  low   34.54    33.90       0.9816     3.952                27.45
 ======= ===== ======== =========== ========== ==================== ==================
 
 Conveyor copy gains
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 ======= ===== ================ =============== ============ ========== ========== =========== =================
 Corner  Range X, slope at FS/2 X, secant at FS G at k = 0.5 G at k = 1 G at k = 2 G at k = −1 largest a − b (%)
@@ -191,7 +131,7 @@ ff_hot  low   0.9983           0.9983          0.9857       0.9919     0.9951   
 ======= ===== ================ =============== ============ ========== ========== =========== =================
 
 Conveyor zero-input residues
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ======= ===== ========= ========= ========= ========= =================
 Corner  Range X, a (uA) X, b (uA) G, a (uA) G, b (uA) largest (% of FS)
@@ -205,7 +145,7 @@ ff_hot  low   0.208     0.208     0.208     0.208     0.415
 ======= ===== ========= ========= ========= ========= =================
 
 Squarer gain γ
---------------
+~~~~~~~~~~~~~~
 
 ======= ===== ====================== ====== ====== ===================== ====== ===============
 Corner  Range slope at FS/2, k = 0.5 k = 1  k = 2  secant at FS, k = 0.5 k = 1  k = 2
@@ -219,7 +159,7 @@ ff_hot  low   0.9393                 0.9492 0.9678 0.9463                0.9537 
 ======= ===== ====================== ====== ====== ===================== ====== ===============
 
 Squarer offsets
----------------
+~~~~~~~~~~~~~~~
 
 ======= ===== ====================== =========== ======================= ========= ========== =========
 Corner  Range sum at rest over 2·I_B offset (uA) linear term, k = 1 (uA) (% of FS) k = 2 (uA) (% of FS)
@@ -233,7 +173,7 @@ ff_hot  low   0.9860                 0.000       0.784                   1.57   
 ======= ===== ====================== =========== ======================= ========= ========== =========
 
 Output mirror
--------------
+~~~~~~~~~~~~~
 
 ======= ===== ==================== =================== =========== ========= ======== ===================== ===========
 Corner  Range slope at FS/2, k = 1 secant at FS, k = 1 offset (uA) (% of FS) g_z (uS) next tile's R_X (Ohm) load factor
@@ -247,7 +187,7 @@ ff_hot  low   0.9992               0.9993              1.084       2.168     1.6
 ======= ===== ==================== =================== =========== ========= ======== ===================== ===========
 
 Path gain at mid-scale
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
@@ -273,7 +213,7 @@ ff_hot  low   2   0.9816     0.9983 0.9951 0.9678 0.9993 0.9986 0.9416  0.9413 -
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 
 Path gain at full scale
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
@@ -295,7 +235,7 @@ ff_hot  low   2   0.9816     0.9983 0.9951 0.9631 0.9993 0.9986 0.9371  0.9370 -
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 
 Offsets at I_X = 0
-------------------
+~~~~~~~~~~~~~~~~~~
 
 ======= ===== ============== =============================== ================== ================ ================== ================
 Corner  Range X residue (uA) squarer linear term, k = 1 (uA) blocks, k = 1 (uA) path, k = 1 (uA) mirror offset (uA) path, k = 0 (uA)

@@ -159,6 +159,7 @@ test step-missing "a missing file fails" -body {
 
 # gain budget table
 set marker ".. The tables below are written by benches/budget/table.tcl, which make budget runs."
+set end_marker ".. End of the tables written by benches/budget/table.tcl."
 
 # writes a run folder in which every figure that the table reads is 1, each reach 3 (4.05 at k = 2,
 # whose full-scale gains are not printed), each offset 0 and each load 700 Ohm, then applies changes:
@@ -194,7 +195,9 @@ proc budget_runs {changes} {
 
 # runs the table script on a page with text above the marker; returns the page or failed
 proc budget_table {folder {page ""}} {
-    if {$page eq ""} { set page [makeFile "Gain budget\n\nabove the tables\n\n$::marker\nold tables\n" budget_page.rst] }
+    if {$page eq ""} {
+        set page [makeFile "Gain budget\n\nabove the tables\n\n$::marker\nold tables\n$::end_marker\n\nbelow the tables\n" budget_page.rst]
+    }
     set command [list [info nameofexecutable] [file join $::root benches budget table.tcl] $folder $page "make budget" 0000000]
     if {[catch {exec {*}$command 2>@1}]} { return failed }
     set handle [open $page]
@@ -237,6 +240,24 @@ test budget-above "the text above the marker is kept and the old tables go" -bod
     set page [budget_table [budget_runs {}]]
     list [string match "*above the tables*" $page] [string match "*old tables*" $page]
 } -result {1 0}
+test budget-below "the text from the end marker on is kept, after the new tables" -body {
+    set page [budget_table [budget_runs {}]]
+    list [regexp {Offsets at I_X = 0.*\n\.\. End of the tables[^\n]*\n\nbelow the tables\n$} $page] \
+        [regexp -all {\.\. End of the tables} $page]
+} -result {1 1}
+test budget-end-missing "a page without the end marker fails" -body {
+    budget_table [budget_runs {}] [makeFile "above\n\n$marker\nold tables\n" budget_noend.rst]
+} -result failed
+test budget-end-above "an end marker above the marker fails" -body {
+    budget_table [budget_runs {}] [makeFile "above\n\n$end_marker\nold tables\n$marker\n" budget_swapped.rst]
+} -result failed
+test budget-levels "the copies' common part is read in each range" -body {
+    set page [budget_table [budget_runs {budget_levels level_q_high_ua 30.0 budget_levels level_standing_high_ua 5.9
+        budget_levels level_misfit_high_ua -0.241 budget_levels level_q_low_ua 16.0 budget_levels level_standing_low_ua 3.0
+        budget_levels level_misfit_low_ua -0.072}]]
+    list [string match "*tt high 1.000 700 1.000 1.0000 1.000 1.000 1.000 30.0 5.9 -0.241\n*" $page] \
+        [string match "*tt low 1.000 700 1.000 1.0000 1.000 1.000 1.000 16.0 3.0 -0.072\n*" $page]
+} -result {1 1}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/budget/table.tcl RUNS PAGE COMMAND COMMIT
 # RUNS holds one signoff sim folder per bench and corner, BENCH.CORNER, as make budget leaves them.
-# Everything in PAGE after the marker line is replaced by the tables.
+# The tables replace what stands in PAGE between the marker line and the end marker line, and the
+# text above and below them is kept.
 
 if {[llength $argv] != 4} {
     puts stderr "usage: table.tcl RUNS PAGE COMMAND COMMIT"
@@ -10,6 +11,7 @@ if {[llength $argv] != 4} {
 lassign $argv runs page command commit
 
 set marker ".. The tables below are written by benches/budget/table.tcl, which make budget runs."
+set end_marker ".. End of the tables written by benches/budget/table.tcl."
 set benches {budget_levels budget_bias budget_conveyor budget_squarers budget_outmirror budget_path}
 set corners {tt ss_cold ff_hot}
 set ranges {high low}
@@ -73,7 +75,7 @@ proc line {{text ""}} { lappend ::lines $text }
 # a simple table of reStructuredText, columns as wide as their longest entry
 proc table {title header rows} {
     line $title
-    line [string repeat - [string length $title]]
+    line [string repeat ~ [string length $title]]
     line
     set all [linsert $rows 0 $header]
     set widths {}
@@ -105,7 +107,7 @@ proc load {corner range} {
 
 line $marker
 line
-line "They were made by ``$command`` at commit $commit, from the schematic with junction areas and estimated wire loads. Every gain is 1 when ideal."
+line "They were made by ``$command`` at commit $commit. The block benches ran on the schematics, with junction areas and estimated wire loads, and budget_levels and budget_path on the whole cell with the output mirror extracted from its layout. Every gain is 1 when ideal."
 line
 
 set rows {}
@@ -114,10 +116,11 @@ foreach corner $corners {
         lappend rows [list $corner $range [format %.3f [figure $corner level_l_$range]] [format %.0f [figure $corner level_s_ohm_$range]] \
             [format %.3f [figure $corner level_sum_drop_$range]] [gain [figure $corner sq_rest_$range]] [format %.3f [figure $corner level_isq_$range]] \
             [format %.3f [figure $corner level_ic_$range]] [format %.3f [figure $corner level_om_$range]] \
-            [format %.1f [figure $corner level_q_ua]] [format %.1f [figure $corner level_standing_ua]]]
+            [format %.1f [figure $corner level_q_${range}_ua]] [format %.1f [figure $corner level_standing_${range}_ua]] \
+            [current [figure $corner level_misfit_${range}_ua]]]
     }
 }
-table "Levels" {Corner Range "l (V)" "s (Ohm)" "sums under vdd (V)" "sum at rest over 2·I_B" "isqa, isqb (V)" "icx, icg (V)" "iom (V)" "q (uA)" "standing (uA)"} $rows
+table "Levels" {Corner Range "l (V)" "s (Ohm)" "sums under vdd (V)" "sum at rest over 2·I_B" "isqa, isqb (V)" "icx, icg (V)" "iom (V)" "q (uA)" "standing (uA)" "copy at FS/2 less fit (uA)"} $rows
 
 set rows {}
 foreach corner $corners {
@@ -237,14 +240,22 @@ foreach corner $corners {
 }
 table "Offsets at I_X = 0" {Corner Range "X residue (uA)" "squarer linear term, k = 1 (uA)" "blocks, k = 1 (uA)" "path, k = 1 (uA)" "mirror offset (uA)" "path, k = 0 (uA)"} $rows
 
-# the page keeps what stands above the marker
+line $end_marker
+
+# the page keeps what stands above the marker and from the end marker on
 if {![file readable $page]} { error "no page $page" }
 set handle [open $page]
 set text [read $handle]
 close $handle
+foreach wanted [list $marker $end_marker] {
+    set count [llength [lsearch -all -exact [split $text \n] $wanted]]
+    if {$count != 1} { error "$page holds the line '$wanted' $count times, not once" }
+}
 set at [string first $marker $text]
-if {$at < 0} { error "$page has no line '$marker'" }
+set below [string first $end_marker $text]
+if {$below < $at} { error "$page has its end marker above its marker" }
 set handle [open $page w]
 puts -nonewline $handle [string range $text 0 [expr {$at - 1}]]
 puts -nonewline $handle [join $lines \n]
+puts -nonewline $handle [string range $text [expr {$below + [string length $end_marker]}] end]
 close $handle
