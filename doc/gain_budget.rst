@@ -73,7 +73,7 @@ A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken 
 
 With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench runs as DC with the Newton iteration limit raised to 500, because its operating point needs about 200 iterations. A few of its points still fall back to gmin or source stepping. The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
 
-The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot and writes the tables of the present budget with benches/budget/table.tcl. The block benches run with ``--schematic``. budget_levels and budget_path simulate the whole cell as it is signed off, with the drawn output mirror extracted from its layout, so ``make budget`` builds the layout first.
+The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot and writes the tables of the present budget with benches/budget/table.tcl. The block benches run with ``--schematic``. budget_levels and budget_path simulate the whole cell as it is signed off, with the drawn output mirror extracted from its layout, so ``make budget`` builds the layout first. It took 10 min on one core at a time.
 
 Present budget
 --------------
