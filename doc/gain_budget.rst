@@ -69,7 +69,7 @@ Each block bench holds one leaf and an atamul_bias instance, so that the corner 
      - I_X over ±FS at k = 0.5, 1 and 2, I_X = 0 at k = 0, ±1 and ±2
      - transient staircase
 
-A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken over ±FS/20. A secant runs through −I_X and +I_X at FS/2 or FS, so terms even in I_X drop out of both. Full-scale points where |I_X| + |I_G| exceeds 4·I(ibo) are left out, which drops k = 2 at tt and ss_cold.
+A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken over ±FS/20. A secant runs through −I_X and +I_X at FS/2 or FS, so terms even in I_X drop out of both. Full-scale points where \|I_X\| + \|I_G\| exceeds 4·I(ibo) are left out, which drops k = 2 at tt and ss_cold.
 
 With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench runs as DC with the Newton iteration limit raised to 500, because its operating point needs about 200 iterations. A few of its points still fall back to gmin or source stepping. The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
 
@@ -245,6 +245,75 @@ ff_hot  low   -0.029         0.753                           0.784              
 ======= ===== ============== =============================== ================== ================ ================== ================
 
 .. End of the tables written by benches/budget/table.tcl.
+
+Against the budget
+~~~~~~~~~~~~~~~~~~
+
+Atamul architecture, section Revision after the first cut, holds the path gain within ±1.5 % of 1.000 at every corner and splits it linearly by block: squarer pair ±0.8 %, conveyor copies ±0.2 %, output mirror ±0.2 % and the ibo ratio ±0.3 %. The table below sets each block against its share at k = 1 and mid-scale. γ and I(ibo)/I_B are given as half their spread over the three corners, in % of the middle of that spread, because the trim of the ibo units sets their common level. For the other blocks and the path it gives the largest deviation from 1 at any corner. The first cut's figures come from its tables further down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget (%)
+     - First cut, high (%)
+     - First cut, low (%)
+     - Present, high (%)
+     - Present, low (%)
+   * - squarer pair γ, half spread
+     - ±0.8
+     - 3.40
+     - 4.16
+     - 4.01
+     - 4.15
+   * - I(ibo)/I_B, half spread
+     - ±0.3
+     - 0.62
+     - 0.62
+     - 0.61
+     - 0.60
+   * - conveyor copies X·G
+     - ±0.2
+     - −0.45
+     - −0.98
+     - −0.47
+     - +0.53
+   * - output mirror
+     - ±0.2
+     - +0.13
+     - +0.11
+     - +0.70
+     - +0.52
+   * - load
+     - none
+     - −0.52
+     - −0.14
+     - −0.53
+     - −0.14
+   * - path
+     - ±1.5
+     - −5.52
+     - −8.11
+     - −6.71
+     - −7.09
+
+The squarer pair still sets the spread. At k = 1, γ is 1.051, 1.063 and 0.981 at tt, ss_cold and ff_hot in the high range and 1.046, 1.060 and 0.975 in the low range, about five times its share. The range-switched shunts brought the two ranges together, since γ now differs between them by 0.3 to 0.6 % at each corner against 2.2 to 3.6 % in the first cut. γ still moves with k within a corner, from 1.080 at k = 0.5 to 1.000 at k = 2 at ss_cold in the high range.
+
+The retrimmed ibo units put I(ibo)/I_B at 0.961, 0.968 and 0.956 in the high range and 0.957, 0.964 and 0.952 in the low range. The ratio between ranges is 4.016, and the two ranges now differ by 0.4 % at each corner against 1.2 % before. The product γ·I(ibo)/I_B at tt is 1.010 (high) and 1.001 (low), so the trim centres the path at tt. Its spread over the corners comes from the bias block and is unchanged by the trim, at twice its share.
+
+The X copies give 0.9985 to 1.0003. The G copies now differ between the ranges. Their zero-input residue in the low range is −0.098 uA at tt and −0.108 uA at ss_cold, against 0.039 and −0.019 uA in the first cut, so the G gain there is 1.0074 and 1.0105 at k = 0.5, 1.0037 and 1.0051 at k = 1, and 0.9950 and 0.9931 at k = −1, a step of 0.9 to 1.2 % between the signs of k. At ff_hot the low range's residue fell from 0.208 to −0.029 uA, which took its G gain at k = 0.5 from 0.9857 to 1.0005. In the high range the residues and the G gain hardly moved, and the copies cost 0.19 to 0.47 % there.
+
+The output mirror gives 1.003 to 1.007 at k = 1 and up to 1.009 at k = 2, outside its ±0.2 % at every corner. The first cut's mirror, with the trim of XNFA and the sums 0.75 V under vdd, gave 0.999 to 1.001. The next tile's X resistance still costs 0.07 to 0.53 % through the mirror's output conductance, a term that the budget does not have.
+
+At mid-scale and k = 1 the path reads +1.06 % (high) and +0.89 % (low) at tt, inside ±1.5 %, +3.11 and +3.05 % at ss_cold and −6.71 and −7.09 % at ff_hot. At ff_hot in the high range γ gives −1.9 %, I(ibo)/I_B −4.4 %, the copies −0.5 %, the mirror +0.6 % and the load −0.5 %. Against the first cut, ff_hot lost 1.2 % in the high range and gained 1.0 % in the low range. The secant at full scale and k = 1 lies within 0.25 % of 1 at tt and ss_cold in both ranges and reads −6.2 and −6.6 % at ff_hot. The product of the blocks matches the path within 0.25 % at every corner, range and k.
+
+With I_X = 0 and k = 1 the path gives 1.81, 1.45 and 2.93 uA at tt, ss_cold and ff_hot in the high range (0.90, 0.73 and 1.47 % of FS), and 0.54, 0.46 and 0.78 uA in the low range (1.08, 0.91 and 1.56 %). Most of it is the squarers' linear term, 1.84, 1.42 and 3.13 uA in the high range, against 1.78, 1.34 and 3.55 uA in the first cut. The X copies' residue δ_X subtracts k·δ_X. It is 0.033, −0.026 and 0.206 uA in the high range and −0.098, −0.108 and −0.029 uA in the low range, where it is now negative at every corner and adds to the linear term. The linear term less δ_X, through the mirror, gives the path within 0.01 uA.
+
+The static offset (k = 0) is the mirror's. It reads 0.31, −0.05 and 1.27 uA in the high range (0.15, −0.02 and 0.64 % of FS) and 0.19, 0.07 and 1.51 uA in the low range (0.38, 0.14 and 3.01 %). Without the trim of XNFA the offset at tt in the high range is 0.31 uA against 0.08 uA in the first cut, and at ff_hot the low range's static offset alone reaches 3 % of its full scale. The revision budgets offsets only as mismatch at 1σ. These nominal figures come on top of it, and no mismatch sample was run here.
+
+The block benches drive their leaves at the levels of the Levels table, which the decks hold. The held squarer node l sits at 0.49 V at tt (0.40 V in the first cut), and the sums 0.57 V under vdd (0.75 V). The copies' common part in the low range is about half that of the high range (q of 16.0 against 30.0 uA at tt), following the conveyor biases, so the first cut's single fit from the high range no longer holds there. The fit in each range is exact at I_X = 0 and ±FS, and at ±FS/2 the cell's common part lies 0.04 to 0.32 uA under it, less than 0.5 % of the common part there. In the high range q and the standing current moved by 0.7 uA at most from the first cut.
+
+The output mirror is the only drawn leaf, so the tables mix its schematic (budget_outmirror) with its extracted layout (budget_levels, budget_path). As a check, budget_path was also run with ``--schematic`` and budget_outmirror without it, by ``signoff sim signoff/atamul.toml BENCH --corner CORNER`` at commit 341ac06 at the three corners. The gains agree with the tables within 0.0002 and the offsets within 0.03 uA.
 
 First cut
 ---------
