@@ -35,7 +35,7 @@ The G gain is taken from zero because the residue of the G copies shifts the cur
 Benches
 -------
 
-Each block bench holds one leaf and an atamul_bias instance, so that the corner moves the currents as it does in the cell. The other ports are driven or loaded by sources at the levels that the neighbouring leaves give them. budget_levels reads those levels off the whole cell, and the decks hold them as .param lines, one value per corner. The three corners have three supplies, so vdd picks the value. At another supply a deck takes the nearest corner's levels, which are not the cell's. When a change to the design moves a level, the .param lines are edited to match the Levels table below. The squarer inputs are driven with each copy's class-AB common part, sqrt(q² + i²/4) plus a standing current, with q and the standing current solved from the cell's copies.
+Each block bench holds one leaf and an atamul_bias instance, so that the corner moves the currents as it does in the cell. The other ports are driven or loaded by sources at the levels that the neighbouring leaves give them. budget_levels reads those levels off the whole cell, and the decks hold them as .param lines, one value per corner and, where the range moves a level, one per range. The three corners have three supplies, so vdd picks the value. At another supply a deck takes the nearest corner's levels, which are not the cell's. When a change to the design moves a level, the .param lines are edited to match the Levels table below. The squarer inputs are driven with each copy's class-AB common part, sqrt(q² + i²/4) plus a standing current, with q and the standing current solved in each range from the cell's copies at I_X = 0 and ±FS, because the conveyor biases switch with range. The Levels table gives the cell's common part at ±FS/2 less this fit.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ Each block bench holds one leaf and an atamul_bias instance, so that the corner 
      - Stimulus
      - Analysis
    * - budget_levels
-     - whole cell in the fixture
-     - I_X at 0 and ±FS, k = 0
+     - whole cell in the fixture, output mirror extracted
+     - I_X at 0, ±FS and ±FS/2, k = 0
      - transient staircase
    * - budget_bias
      - atamul_bias
@@ -65,91 +65,263 @@ Each block bench holds one leaf and an atamul_bias instance, so that the corner 
      - I_X over ±FS at k = 0.5, 1 and 2, z moved ±50 mV
      - transient staircase
    * - budget_path
-     - whole cell in the fixture
+     - whole cell in the fixture, output mirror extracted
      - I_X over ±FS at k = 0.5, 1 and 2, I_X = 0 at k = 0, ±1 and ±2
      - transient staircase
 
-A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken over ±FS/20. A secant runs through −I_X and +I_X at FS/2 or FS, so terms even in I_X drop out of both. Full-scale points where |I_X| + |I_G| exceeds 4·I(ibo) are left out, which drops k = 2 at tt and ss_cold.
+A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken over ±FS/20. A secant runs through −I_X and +I_X at FS/2 or FS, so terms even in I_X drop out of both. Full-scale points where \|I_X\| + \|I_G\| exceeds 4·I(ibo) are left out, which drops k = 2 at tt and ss_cold.
 
 With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench runs as DC with the Newton iteration limit raised to 500, because its operating point needs about 200 iterations. A few of its points still fall back to gmin or source stepping. The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
 
-The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot with ``--schematic`` and writes the tables below with benches/budget/table.tcl. It took 6 min 40 s on one core at a time.
+The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run, so they add no time to CI. They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot and writes the tables of the present budget with benches/budget/table.tcl. The block benches run with ``--schematic``. budget_levels and budget_path simulate the whole cell as it is signed off, with the drawn output mirror extracted from its layout, so ``make budget`` builds the layout first. It took 10 min on one core at a time.
 
-Where the gain goes
--------------------
+Present budget
+--------------
 
-At k = 1 in the high range, at mid-scale, the factors are:
+All figures of this section come from one ``make budget`` at the commit that the tables name, on the circuits of that commit. They are nominal: no mismatch sample, the corner's own supply only, and y at vcm. Negative k is covered only by the G gain at k = −1 and by the linear terms.
+
+.. The tables below are written by benches/budget/table.tcl, which make budget runs.
+
+They were made by ``make budget`` at commit 341ac06. The block benches ran on the schematics, and budget_levels and budget_path on the whole cell with the output mirror extracted from its layout. The schematics carry junction areas, and all but the output mirror's carry estimated wire loads, which no figure here depends on because every level is read settled. Every gain is 1 when ideal.
+
+Levels
+~~~~~~
+
+======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== ============= ==========================
+Corner  Range l (V) s (Ohm) sums under vdd (V) sum at rest over 2·I_B isqa, isqb (V) icx, icg (V) iom (V) q (uA) standing (uA) copy at FS/2 less fit (uA)
+======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== ============= ==========================
+tt      high  0.493 436     0.570              0.9922                 0.563          0.703        0.926   30.0   5.9           -0.241
+tt      low   0.494 1742    0.565              0.9936                 0.686          0.747        0.926   16.0   3.0           -0.072
+ss_cold high  0.419 462     0.488              0.9878                 0.360          0.483        0.679   22.1   4.8           -0.138
+ss_cold low   0.419 1843    0.483              0.9889                 0.468          0.523        0.679   11.7   2.5           -0.086
+ff_hot  high  0.593 423     0.711              0.9876                 0.787          0.960        1.163   45.0   7.2           -0.324
+ff_hot  low   0.606 1694    0.702              0.9887                 0.941          1.014        1.163   24.1   3.8           -0.036
+======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== ============= ==========================
+
+Bias
+~~~~
+
+======= ===== ======== =========== ========== ==================== ==================
+Corner  Range I_B (uA) I(ibo) (uA) I(ibo)/I_B I(ibo) high over low conveyor bias (uA)
+======= ===== ======== =========== ========== ==================== ==================
+tt      high  99.97    96.06       0.9609     4.016                19.64
+tt      low   25.00    23.92       0.9568     4.016                9.82
+ss_cold high  79.95    77.38       0.9678     4.016                15.59
+ss_cold low   20.00    19.27       0.9636     4.016                7.80
+ff_hot  high  138.12   132.06      0.9561     4.016                27.36
+ff_hot  low   34.54    32.89       0.9522     4.016                13.68
+======= ===== ======== =========== ========== ==================== ==================
+
+Conveyor copy gains
+~~~~~~~~~~~~~~~~~~~
+
+======= ===== ================ =============== ============ ========== ========== =========== =================
+Corner  Range X, slope at FS/2 X, secant at FS G at k = 0.5 G at k = 1 G at k = 2 G at k = −1 largest a − b (%)
+======= ===== ================ =============== ============ ========== ========== =========== =================
+tt      high  0.9992           0.9990          0.9977       0.9983     0.9989     0.9991      0.015
+tt      low   0.9999           1.0000          1.0074       1.0037     1.0027     0.9950      0.012
+ss_cold high  0.9993           0.9990          0.9988       0.9988     0.9991     0.9982      0.017
+ss_cold low   1.0002           1.0003          1.0105       1.0051     1.0034     0.9931      0.012
+ff_hot  high  0.9986           0.9985          0.9950       0.9967     0.9974     1.0002      0.017
+ff_hot  low   0.9992           0.9993          1.0005       1.0000     1.0002     0.9982      0.014
+======= ===== ================ =============== ============ ========== ========== =========== =================
+
+Conveyor zero-input residues
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+======= ===== ========= ========= ========= ========= =================
+Corner  Range X, a (uA) X, b (uA) G, a (uA) G, b (uA) largest (% of FS)
+======= ===== ========= ========= ========= ========= =================
+tt      high  0.033     0.033     0.033     0.033     0.016
+tt      low   -0.098    -0.098    -0.098    -0.098    0.195
+ss_cold high  -0.026    -0.026    -0.026    -0.026    0.013
+ss_cold low   -0.108    -0.108    -0.108    -0.108    0.216
+ff_hot  high  0.206     0.206     0.206     0.206     0.103
+ff_hot  low   -0.029    -0.029    -0.029    -0.029    0.058
+======= ===== ========= ========= ========= ========= =================
+
+Squarer gain γ
+~~~~~~~~~~~~~~
+
+======= ===== ====================== ====== ====== ===================== ====== ===============
+Corner  Range slope at FS/2, k = 0.5 k = 1  k = 2  secant at FS, k = 0.5 k = 1  k = 2
+======= ===== ====================== ====== ====== ===================== ====== ===============
+tt      high  1.0579                 1.0507 1.0142 1.0486                1.0390 beyond 4·I(ibo)
+tt      low   1.0524                 1.0460 1.0111 1.0432                1.0342 beyond 4·I(ibo)
+ss_cold high  1.0804                 1.0629 0.9999 1.0457                1.0300 beyond 4·I(ibo)
+ss_cold low   1.0764                 1.0597 0.9983 1.0418                1.0267 beyond 4·I(ibo)
+ff_hot  high  0.9707                 0.9809 1.0014 0.9788                0.9863 0.9968
+ff_hot  low   0.9648                 0.9753 0.9966 0.9727                0.9806 0.9922
+======= ===== ====================== ====== ====== ===================== ====== ===============
+
+Squarer offsets
+~~~~~~~~~~~~~~~
+
+======= ===== ====================== =========== ======================= ========= ========== =========
+Corner  Range sum at rest over 2·I_B offset (uA) linear term, k = 1 (uA) (% of FS) k = 2 (uA) (% of FS)
+======= ===== ====================== =========== ======================= ========= ========== =========
+tt      high  0.9922                 0.000       1.835                   0.92      2.635      1.32
+tt      low   0.9936                 0.000       0.443                   0.89      0.618      1.24
+ss_cold high  0.9878                 0.000       1.424                   0.71      1.961      0.98
+ss_cold low   0.9889                 0.000       0.339                   0.68      0.449      0.90
+ff_hot  high  0.9876                 0.000       3.127                   1.56      4.950      2.48
+ff_hot  low   0.9887                 0.000       0.753                   1.51      1.154      2.31
+======= ===== ====================== =========== ======================= ========= ========== =========
+
+Output mirror
+~~~~~~~~~~~~~
+
+======= ===== ==================== =================== =========== ========= ======== ===================== ===========
+Corner  Range slope at FS/2, k = 1 secant at FS, k = 1 offset (uA) (% of FS) g_z (uS) next tile's R_X (Ohm) load factor
+======= ===== ==================== =================== =========== ========= ======== ===================== ===========
+tt      high  1.0070               1.0074              0.305       0.152     4.08     707                   0.9971
+tt      low   1.0052               1.0052              0.188       0.375     1.02     839                   0.9991
+ss_cold high  1.0070               1.0079              -0.059      -0.030    3.32     686                   0.9977
+ss_cold low   1.0043               1.0043              0.062       0.125     0.82     847                   0.9993
+ff_hot  high  1.0059               1.0060              1.290       0.645     6.96     768                   0.9947
+ff_hot  low   1.0031               1.0031              1.487       2.975     1.64     876                   0.9986
+======= ===== ==================== =================== =========== ========= ======== ===================== ===========
+
+Path gain at mid-scale
+~~~~~~~~~~~~~~~~~~~~~~
+
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+tt      high  0.5 0.9609     0.9992 0.9977 1.0579 1.0068 0.9971 1.0172  1.0161 -0.11
+tt      high  1   0.9609     0.9992 0.9983 1.0507 1.0070 0.9971 1.0112  1.0106 -0.06
+tt      high  2   0.9609     0.9992 0.9989 1.0142 1.0081 0.9971 0.9777  0.9771 -0.06
+tt      low   0.5 0.9568     0.9999 1.0074 1.0524 1.0052 0.9991 1.0188  1.0186 -0.01
+tt      low   1   0.9568     0.9999 1.0037 1.0460 1.0052 0.9991 1.0088  1.0089 +0.00
+tt      low   2   0.9568     0.9999 1.0027 1.0111 1.0052 0.9991 0.9742  0.9743 +0.01
+ss_cold high  0.5 0.9678     0.9993 0.9988 1.0804 1.0067 0.9977 1.0483  1.0471 -0.11
+ss_cold high  1   0.9678     0.9993 0.9988 1.0629 1.0070 0.9977 1.0316  1.0311 -0.05
+ss_cold high  2   0.9678     0.9993 0.9991 0.9999 1.0087 0.9977 0.9724  0.9717 -0.07
+ss_cold low   0.5 0.9636     1.0002 1.0105 1.0764 1.0043 0.9993 1.0520  1.0521 +0.01
+ss_cold low   1   0.9636     1.0002 1.0051 1.0597 1.0043 0.9993 1.0302  1.0305 +0.03
+ss_cold low   2   0.9636     1.0002 1.0034 0.9983 1.0043 0.9993 0.9689  0.9692 +0.03
+ff_hot  high  0.5 0.9561     0.9986 0.9950 0.9707 1.0057 0.9947 0.9225  0.9209 -0.17
+ff_hot  high  1   0.9561     0.9986 0.9967 0.9809 1.0059 0.9947 0.9340  0.9329 -0.12
+ff_hot  high  2   0.9561     0.9986 0.9974 1.0014 1.0068 0.9947 0.9550  0.9535 -0.16
+ff_hot  low   0.5 0.9522     0.9992 1.0005 0.9648 1.0031 0.9986 0.9199  0.9195 -0.04
+ff_hot  low   1   0.9522     0.9992 1.0000 0.9753 1.0031 0.9986 0.9294  0.9291 -0.03
+ff_hot  low   2   0.9522     0.9992 1.0002 0.9966 1.0032 0.9986 0.9500  0.9498 -0.02
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+
+Path gain at full scale
+~~~~~~~~~~~~~~~~~~~~~~~
+
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+tt      high  0.5 0.9609     0.9990 0.9977 1.0486 1.0071 0.9971 1.0085  1.0072 -0.13
+tt      high  1   0.9609     0.9990 0.9983 1.0390 1.0074 0.9971 1.0001  0.9992 -0.09
+tt      low   0.5 0.9568     1.0000 1.0074 1.0432 1.0052 0.9991 1.0099  1.0097 -0.01
+tt      low   1   0.9568     1.0000 1.0037 1.0342 1.0052 0.9991 0.9976  0.9976 +0.00
+ss_cold high  0.5 0.9678     0.9990 0.9988 1.0457 1.0074 0.9977 1.0151  1.0136 -0.15
+ss_cold high  1   0.9678     0.9990 0.9988 1.0300 1.0079 0.9977 1.0003  0.9991 -0.12
+ss_cold low   0.5 0.9636     1.0003 1.0105 1.0418 1.0043 0.9993 1.0183  1.0183 +0.00
+ss_cold low   1   0.9636     1.0003 1.0051 1.0267 1.0043 0.9993 0.9983  0.9984 +0.01
+ff_hot  high  0.5 0.9561     0.9985 0.9950 0.9788 1.0058 0.9947 0.9302  0.9285 -0.18
+ff_hot  high  1   0.9561     0.9985 0.9967 0.9863 1.0060 0.9947 0.9391  0.9377 -0.15
+ff_hot  high  2   0.9561     0.9985 0.9974 0.9968 1.0071 0.9947 0.9509  0.9485 -0.25
+ff_hot  low   0.5 0.9522     0.9993 1.0005 0.9727 1.0031 0.9986 0.9275  0.9271 -0.04
+ff_hot  low   1   0.9522     0.9993 1.0000 0.9806 1.0031 0.9986 0.9345  0.9343 -0.03
+ff_hot  low   2   0.9522     0.9993 1.0002 0.9922 1.0032 0.9986 0.9459  0.9457 -0.02
+======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
+
+Offsets at I_X = 0
+~~~~~~~~~~~~~~~~~~
+
+======= ===== ============== =============================== ================== ================ ================== ================
+Corner  Range X residue (uA) squarer linear term, k = 1 (uA) blocks, k = 1 (uA) path, k = 1 (uA) mirror offset (uA) path, k = 0 (uA)
+======= ===== ============== =============================== ================== ================ ================== ================
+tt      high  0.033          1.835                           1.815              1.806            0.305              0.307
+tt      low   -0.098         0.443                           0.543              0.542            0.188              0.190
+ss_cold high  -0.026         1.424                           1.460              1.454            -0.059             -0.047
+ss_cold low   -0.108         0.339                           0.449              0.456            0.062              0.068
+ff_hot  high  0.206          3.127                           2.938              2.934            1.290              1.272
+ff_hot  low   -0.029         0.753                           0.784              0.780            1.487              1.507
+======= ===== ============== =============================== ================== ================ ================== ================
+
+.. End of the tables written by benches/budget/table.tcl.
+
+Against the budget
+~~~~~~~~~~~~~~~~~~
+
+Atamul architecture, section Revision after the first cut, holds the path gain within ±1.5 % of 1.000 at every corner and splits it linearly by block: squarer pair ±0.8 %, conveyor copies ±0.2 %, output mirror ±0.2 % and the ibo ratio ±0.3 %. The table below sets each block against its share at k = 1 and mid-scale. γ and I(ibo)/I_B are given as half their spread over the three corners, in % of the middle of that spread, because the trim of the ibo units sets their common level. For the other blocks and the path it gives the largest deviation from 1 at any corner. The first cut's figures come from its tables further down.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - I(ibo)/I_B
-     - X
-     - G
-     - γ
-     - mirror
-     - load
-     - product
-     - path
-   * - tt
-     - 0.9749
-     - 0.9993
-     - 0.9983
-     - 1.0453
-     - 1.0013
-     - 0.9972
-     - 1.0151
-     - 1.0145
-   * - ss_cold
-     - 0.9821
-     - 0.9994
-     - 0.9987
-     - 1.0544
-     - 1.0008
-     - 0.9978
-     - 1.0320
-     - 1.0314
-   * - ff_hot
-     - 0.9700
-     - 0.9987
-     - 0.9968
-     - 0.9851
-     - 1.0004
-     - 0.9948
-     - 0.9466
-     - 0.9448
+   * - Block
+     - Budget (%)
+     - First cut, high (%)
+     - First cut, low (%)
+     - Present, high (%)
+     - Present, low (%)
+   * - squarer pair γ, half spread
+     - ±0.8
+     - 3.40
+     - 4.16
+     - 4.01
+     - 4.15
+   * - I(ibo)/I_B, half spread
+     - ±0.3
+     - 0.62
+     - 0.62
+     - 0.61
+     - 0.60
+   * - conveyor copies X·G
+     - ±0.2
+     - −0.45
+     - −0.98
+     - −0.47
+     - +0.53
+   * - output mirror
+     - ±0.2
+     - +0.13
+     - +0.11
+     - +0.70
+     - +0.52
+   * - load
+     - none
+     - −0.52
+     - −0.14
+     - −0.53
+     - −0.14
+   * - path
+     - ±1.5
+     - −5.52
+     - −8.11
+     - −6.71
+     - −7.09
 
-The product of the block gains lies within 0.27 % of the path gain at every corner, range and k, at mid-scale and at full scale, so the blocks account for the path.
+The squarer pair still sets the spread. At k = 1, γ is 1.051, 1.063 and 0.981 at tt, ss_cold and ff_hot in the high range and 1.046, 1.060 and 0.975 in the low range, about five times its share. The range-switched shunts brought the two ranges together, since γ now differs between them by 0.3 to 0.6 % at each corner against 2.2 to 3.6 % in the first cut. γ still moves with k within a corner, from 1.080 at k = 0.5 to 1.000 at k = 2 at ss_cold in the high range.
 
-The squarer pair sets the spread. At mid-scale and k = 1, γ is 1.045 at tt, 1.054 at ss_cold and 0.985 at ff_hot in the high range, and 1.018, 1.032 and 0.949 in the low range, a spread of 7 to 9 % between ss_cold and ff_hot against the ±0.8 % that Atamul architecture (section Revision after the first cut) allows the squarer pair. γ also moves within a corner. At ss_cold in the high range it falls from 1.073 at k = 0.5 to 0.986 at k = 2, and the secant at full scale lies 1 to 3.3 % under the slope at mid-scale at tt and ss_cold. At ff_hot γ is under 1 and rises with k.
+The retrimmed ibo units put I(ibo)/I_B at 0.961, 0.968 and 0.956 in the high range and 0.957, 0.964 and 0.952 in the low range. The ratio between ranges is 4.016, and the two ranges now differ by 0.4 % at each corner against 1.2 % before. The product γ·I(ibo)/I_B at tt is 1.010 (high) and 1.001 (low), so the trim centres the path at tt. Its spread over the corners comes from the bias block and is unchanged by the trim, at twice its share.
 
-The ibo ratio comes next. I(ibo)/I_B is 0.9749, 0.9821 and 0.9700 in the high range and 0.9866, 0.9938 and 0.9816 in the low range, so it moves by 1.2 % over the corners in each range against the ±0.3 % allowed, and the two ranges differ by 1.2 % at each corner.
+The X copies give 0.9985 to 1.0003. The G copies now differ between the ranges. Their zero-input residue in the low range is −0.098 uA at tt and −0.108 uA at ss_cold, against 0.039 and −0.019 uA in the first cut, so the G gain there is 1.0074 and 1.0105 at k = 0.5, 1.0037 and 1.0051 at k = 1, and 0.9950 and 0.9931 at k = −1, a step of 0.9 to 1.2 % between the signs of k. At ff_hot the low range's residue fell from 0.208 to −0.029 uA, which took its G gain at k = 0.5 from 0.9857 to 1.0005. In the high range the residues and the G gain hardly moved, and the copies cost 0.19 to 0.47 % there.
 
-The conveyors and the mirror cost little at tt and ss_cold. The X copies give 0.998 to 0.999. The G copies give 0.986 to 1.000, set by their residue. At ff_hot a residue of 0.208 uA costs 1.4 % at k = 0.5 in the low range, where I_G is 17 uA, and the G gain at k = −1 is 1.0046 there, a step between the signs of k. The mirror gives 0.999 to 1.001 with z at vcm. The next tile's X resistance of 0.69 to 0.88 kOhm, through the mirror's output conductance of 0.8 to 6.8 uS, costs 0.07 to 0.52 %, most at ff_hot in the high range. The budget in Atamul architecture has no term for this load.
+The output mirror gives 1.003 to 1.007 at k = 1 and up to 1.009 at k = 2, outside its ±0.2 % at every corner. The first cut's mirror, with the trim of XNFA and the sums 0.75 V under vdd, gave 0.999 to 1.001. The next tile's X resistance still costs 0.07 to 0.53 % through the mirror's output conductance, a term that the budget does not have.
 
-Against 1.000, the high range at k = 1 reads +1.5 % at tt, +3.1 % at ss_cold and −5.5 % at ff_hot. Of these, γ gives +4.5, +5.4 and −1.5 %, the ibo ratio −2.5, −1.8 and −3.0 %, and the conveyors, mirror and load together −0.4, −0.3 and −0.9 %.
+At mid-scale and k = 1 the path reads +1.06 % (high) and +0.89 % (low) at tt, inside ±1.5 %, +3.11 and +3.05 % at ss_cold and −6.71 and −7.09 % at ff_hot. At ff_hot in the high range γ gives −1.9 %, I(ibo)/I_B −4.4 %, the copies −0.5 %, the mirror +0.6 % and the load −0.5 %. Against the first cut, ff_hot lost 1.2 % in the high range and gained 1.0 % in the low range. The secant at full scale and k = 1 lies within 0.25 % of 1 at tt and ss_cold in both ranges and reads −6.2 and −6.6 % at ff_hot. The product of the blocks matches the path within 0.25 % at every corner, range and k.
 
-Atamul architecture, section Revision after the first cut, quotes slopes of 1.020, 1.086 and 0.926 at tt, ss_cold and ff_hot for I_X up to 80 uA. The slopes here are taken at ±FS/2, a different part of the transfer, and the two sets are not compared.
+With I_X = 0 and k = 1 the path gives 1.81, 1.45 and 2.93 uA at tt, ss_cold and ff_hot in the high range (0.90, 0.73 and 1.47 % of FS), and 0.54, 0.46 and 0.78 uA in the low range (1.08, 0.91 and 1.56 %). Most of it is the squarers' linear term, 1.84, 1.42 and 3.13 uA in the high range, against 1.78, 1.34 and 3.55 uA in the first cut. The X copies' residue δ_X subtracts k·δ_X. It is 0.033, −0.026 and 0.206 uA in the high range and −0.098, −0.108 and −0.029 uA in the low range, where it is now negative at every corner and adds to the linear term. The linear term less δ_X, through the mirror, gives the path within 0.01 uA.
 
-Where the offsets go
---------------------
+The static offset (k = 0) is the mirror's. It reads 0.31, −0.05 and 1.27 uA in the high range (0.15, −0.02 and 0.64 % of FS) and 0.19, 0.07 and 1.51 uA in the low range (0.38, 0.14 and 3.01 %). Without the trim of XNFA the offset at tt in the high range is 0.31 uA against 0.08 uA in the first cut, and at ff_hot the low range's static offset alone reaches 3 % of its full scale. The revision budgets offsets only as mismatch at 1σ. These nominal figures come on top of it, and no mismatch sample was run here.
 
-With I_X = 0 the output follows k. The squarers' linear term, the part of 2(I_suma − I_sumb) that is odd in I_G, is 1.78 uA (0.89 % of FS) at tt, 1.34 uA (0.67 %) at ss_cold and 3.55 uA (1.77 %) at ff_hot at k = 1 in the high range, and 1.08, 0.73 and 2.67 % of FS at k = 2. The low range gives about the same share of its full scale (0.66 to 1.57 % at k = 1). The X copies' residue δ_X subtracts k·δ_X from the output. It is 0.039 uA at tt, −0.019 uA at ss_cold and 0.208 uA at ff_hot, the same in every copy pair of both conveyors, and it reaches 0.42 % of the low range's full scale at ff_hot. The linear term less δ_X, through the mirror, gives the path's output at k = 1 within 0.02 uA.
+The block benches drive their leaves at the levels of the Levels table, which the decks hold. The held squarer node l sits at 0.49 V at tt (0.40 V in the first cut), and the sums 0.57 V under vdd (0.75 V). The copies' common part in the low range is about half that of the high range (q of 16.0 against 30.0 uA at tt), following the conveyor biases, so the first cut's single fit from the high range no longer holds there. The fit in each range is exact at I_X = 0 and ±FS, and at ±FS/2 the cell's common part lies 0.04 to 0.32 uA under it, less than 0.5 % of the common part there. In the high range q and the standing current moved by 0.7 uA at most from the first cut.
 
-The static offset (k = 0) is the mirror's. With z at vcm it is 0.08 uA at tt, −0.15 uA at ss_cold and 0.88 uA at ff_hot in the high range, and 1.08 uA at ff_hot in the low range, which is 2.2 % of that range's full scale. The trim of XNFA that cancels it (notes on design failures, Output offset hidden by the load) holds at tt only.
+The output mirror is the only drawn leaf, so the tables mix its schematic (budget_outmirror) with its extracted layout (budget_levels, budget_path). As a check, budget_path was also run with ``--schematic`` and budget_outmirror without it, by ``signoff sim signoff/atamul.toml BENCH --corner CORNER`` at commit 341ac06 at the three corners. The gains agree with the tables within 0.0002 and the offsets within 0.03 uA.
 
-What was run
-------------
+First cut
+---------
 
-All figures below come from one ``make budget`` at the commit that the tables name, whose circuits are those of commit 91ef641. They are nominal: no mismatch sample, no extracted layout, the corner's own supply only, and y at vcm. Negative k is covered only by the G gain at k = −1 and by the linear terms.
-
-.. The tables below are written by benches/budget/table.tcl, which make budget runs.
-
-They were made by ``make budget`` at commit 08462ff, from the schematic with junction areas and estimated wire loads. Every gain is 1 when ideal.
+The tables below are the budget of the first cut, kept as the record before the changes of commit 3326d21 and the extracted output mirror. They were made by ``make budget`` at commit 08462ff, on the circuits of commit 91ef641, from the schematic with junction areas and estimated wire loads. Every leaf, the whole cell included, was simulated with ``--schematic``, the copies' common part was solved in the high range alone and used in both, and the Levels table has no column for its fit at ±FS/2.
 
 Levels
-------
+~~~~~~
 
 ======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== =============
 Corner  Range l (V) s (Ohm) sums under vdd (V) sum at rest over 2·I_B isqa, isqb (V) icx, icg (V) iom (V) q (uA) standing (uA)
@@ -163,7 +335,7 @@ ff_hot  low   0.507 1672    0.877              0.9860                 0.941     
 ======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== =============
 
 Bias
-----
+~~~~
 
 ======= ===== ======== =========== ========== ==================== ==================
 Corner  Range I_B (uA) I(ibo) (uA) I(ibo)/I_B I(ibo) high over low conveyor bias (uA)
@@ -177,7 +349,7 @@ ff_hot  low   34.54    33.90       0.9816     3.952                27.45
 ======= ===== ======== =========== ========== ==================== ==================
 
 Conveyor copy gains
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 ======= ===== ================ =============== ============ ========== ========== =========== =================
 Corner  Range X, slope at FS/2 X, secant at FS G at k = 0.5 G at k = 1 G at k = 2 G at k = −1 largest a − b (%)
@@ -191,7 +363,7 @@ ff_hot  low   0.9983           0.9983          0.9857       0.9919     0.9951   
 ======= ===== ================ =============== ============ ========== ========== =========== =================
 
 Conveyor zero-input residues
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ======= ===== ========= ========= ========= ========= =================
 Corner  Range X, a (uA) X, b (uA) G, a (uA) G, b (uA) largest (% of FS)
@@ -205,7 +377,7 @@ ff_hot  low   0.208     0.208     0.208     0.208     0.415
 ======= ===== ========= ========= ========= ========= =================
 
 Squarer gain γ
---------------
+~~~~~~~~~~~~~~
 
 ======= ===== ====================== ====== ====== ===================== ====== ===============
 Corner  Range slope at FS/2, k = 0.5 k = 1  k = 2  secant at FS, k = 0.5 k = 1  k = 2
@@ -219,7 +391,7 @@ ff_hot  low   0.9393                 0.9492 0.9678 0.9463                0.9537 
 ======= ===== ====================== ====== ====== ===================== ====== ===============
 
 Squarer offsets
----------------
+~~~~~~~~~~~~~~~
 
 ======= ===== ====================== =========== ======================= ========= ========== =========
 Corner  Range sum at rest over 2·I_B offset (uA) linear term, k = 1 (uA) (% of FS) k = 2 (uA) (% of FS)
@@ -233,7 +405,7 @@ ff_hot  low   0.9860                 0.000       0.784                   1.57   
 ======= ===== ====================== =========== ======================= ========= ========== =========
 
 Output mirror
--------------
+~~~~~~~~~~~~~
 
 ======= ===== ==================== =================== =========== ========= ======== ===================== ===========
 Corner  Range slope at FS/2, k = 1 secant at FS, k = 1 offset (uA) (% of FS) g_z (uS) next tile's R_X (Ohm) load factor
@@ -247,7 +419,7 @@ ff_hot  low   0.9992               0.9993              1.084       2.168     1.6
 ======= ===== ==================== =================== =========== ========= ======== ===================== ===========
 
 Path gain at mid-scale
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
@@ -273,7 +445,7 @@ ff_hot  low   2   0.9816     0.9983 0.9951 0.9678 0.9993 0.9986 0.9416  0.9413 -
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 
 Path gain at full scale
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
@@ -295,7 +467,7 @@ ff_hot  low   2   0.9816     0.9983 0.9951 0.9631 0.9993 0.9986 0.9371  0.9370 -
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 
 Offsets at I_X = 0
-------------------
+~~~~~~~~~~~~~~~~~~
 
 ======= ===== ============== =============================== ================== ================ ================== ================
 Corner  Range X residue (uA) squarer linear term, k = 1 (uA) blocks, k = 1 (uA) path, k = 1 (uA) mirror offset (uA) path, k = 0 (uA)
