@@ -1,6 +1,7 @@
 # feedthrough, static offset and total output at full scale, from DC sweeps of i_x at i_g = 0
-#   tclsh meas/feedthrough.tcl ?-follow FILE? FULL_SCALE FILE ?FULL_SCALE FILE ...?
-# each FILE holds the sweep of one range, with columns ix and iz (port currents measured at the pins)
+#   tclsh meas/feedthrough.tcl ?-follow FILE? FULL_SCALE FILE ?FULL_SCALE FILE ...? ?-g FULL_SCALE FILE ...?
+# each FILE holds the sweep of one range, with columns ix and iz (port currents measured at the pins);
+# the files after -g hold sweeps of i_g at i_x = 0, with columns ig and iz, and give the g-to-z figures
 source [file join [file dirname [info script]] table.tcl]
 
 namespace eval feedthrough {}
@@ -50,13 +51,20 @@ proc feedthrough::follows {file} {
 }
 
 proc feedthrough::main {arguments} {
+    set usage "usage: feedthrough.tcl ?-follow FILE? FULL_SCALE FILE ?FULL_SCALE FILE ...? ?-g FULL_SCALE FILE ...?"
     if {[lindex $arguments 0] eq "-follow"} {
         follows [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
     }
-    if {[llength $arguments] < 2 || [llength $arguments] % 2} {
-        error "usage: feedthrough.tcl ?-follow FILE? FULL_SCALE FILE ?FULL_SCALE FILE ...?"
+    set gpairs {}
+    set split [lsearch -exact $arguments -g]
+    if {$split >= 0} {
+        set gpairs [lrange $arguments [expr {$split + 1}] end]
+        set arguments [lrange $arguments 0 [expr {$split - 1}]]
+        if {[llength $gpairs] < 2 || [llength $gpairs] % 2} { error "$usage (-g has no full scale and file pairs)" }
     }
+    if {[llength $arguments] < 2 || [llength $arguments] % 2} { error $usage }
+
     set worst {0.0 0.0 0.0}
     foreach {scale file} $arguments {
         set data [table::read $file]
@@ -68,6 +76,19 @@ proc feedthrough::main {arguments} {
     table::figure ft_pct [lindex $worst 0]
     table::figure offset_pct [lindex $worst 1]
     table::figure total_pct [lindex $worst 2]
+
+    # g to z: the change of i_z as i_g goes to either full scale with i_x at 0
+    if {[llength $gpairs]} {
+        set gworst 0.0
+        foreach {scale file} $gpairs {
+            set data [table::read $file]
+            set figures [range [table::column $data ig] [table::column $data iz] $scale]
+            set tag [string map {. p} [format %g [expr {$scale * 1e6}]]]
+            table::figure gz_${tag}ua_pct [lindex $figures 0]
+            set gworst [expr {max($gworst, [lindex $figures 0])}]
+        }
+        table::figure gz_pct $gworst
+    }
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -86,6 +86,25 @@ test ft-missing "a missing file fails" -body {
 test ft-garbled "a garbled file fails" -body {
     lindex [measure feedthrough 200e-6 garbled.dat] 0
 } -result failed
+test gz-known "i_z of 1 uA at i_g = 0 and 4 uA at +FS give a g-to-z figure of 1.5" -body {
+    figure [measure feedthrough 200e-6 ft_up.dat -g 200e-6 gz_up.dat] gz_pct
+} -result 1.5
+test gz-sign "a negative output gives the same g-to-z figure" -body {
+    figure [measure feedthrough 200e-6 ft_up.dat -g 200e-6 gz_negative.dat] gz_pct
+} -result 1.5
+test gz-ranges "the worse range is judged, in either order" -body {
+    list [figure [measure feedthrough 200e-6 ft_up.dat -g 200e-6 gz_up.dat 50e-6 gz_low.dat] gz_pct] \
+         [figure [measure feedthrough 200e-6 ft_up.dat -g 50e-6 gz_low.dat 200e-6 gz_up.dat] gz_pct]
+} -result {2 2}
+test gz-keeps-ft "the x figures are the same with or without the g sweeps" -body {
+    figure [measure feedthrough 200e-6 ft_up.dat -g 200e-6 gz_up.dat] ft_pct
+} -result 0.5
+test gz-wrong-column "a g sweep without an ig column fails" -body {
+    lindex [measure feedthrough 200e-6 ft_up.dat -g 200e-6 ft_up.dat] 0
+} -result failed
+test gz-no-pairs "-g with no file fails" -body {
+    lindex [measure feedthrough 200e-6 ft_up.dat -g] 0
+} -result failed
 
 # vgain
 test vgain-halves "both halves are printed, in either order" -body {

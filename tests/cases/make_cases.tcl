@@ -34,6 +34,9 @@ write ft_down.dat "i-sweep ix iz" {{-2e-4 -2e-4 6e-6} {0 0 5e-6} {2e-4 2e-4 4.6e
 write ft_negative.dat "i-sweep ix iz" {{-2e-4 -2e-4 -4.6e-6} {0 0 -5e-6} {2e-4 2e-4 -6e-6}}
 # low range: 0.5 uA change on 50 uA full scale is 1%
 write ft_low.dat "i-sweep ix iz" {{-5e-5 -5e-5 1e-7} {0 0 0} {5e-5 5e-5 5e-7}}
+write gz_up.dat "time ig iz" {{1e-6 0 1e-6} {2e-6 2e-4 4e-6} {3e-6 -2e-4 0}}
+write gz_negative.dat "time ig iz" {{1e-6 0 -1e-6} {2e-6 2e-4 -4e-6} {3e-6 -2e-4 0}}
+write gz_low.dat "time ig iz" {{1e-6 0 0} {2e-6 5e-5 2e-7} {3e-6 -5e-5 -1e-6}}
 write ft_follow.dat "time ix ig iz ib" {{1e-6 0 1e-4 5e-6 1e-4} {2e-6 2e-4 1e-4 1.98e-4 1e-4} {3e-6 -2e-4 1e-4 -2.03e-4 1e-4}}
 write ft_dead.dat "time ix ig iz ib" {{1e-6 0 1e-4 1e-9 1e-4} {2e-6 2e-4 1e-4 2e-9 1e-4} {3e-6 -2e-4 1e-4 -1e-9 1e-4}}
 
