@@ -8,7 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export HOME ?= $(CURDIR)/build/home
 
 .PHONY: all typical netlists schematics layout layout-plot test measurement-tests signoff clean plots \
-	review review-squarers review-headroom review-ysweep review-bias
+	review review-squarers review-headroom review-ysweep review-bias review-ports review-zsweep review-op \
+	crossings
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -94,15 +95,14 @@ test: measurement-tests signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # review runs, recorded in doc/review_runs.rst
-review: review-squarers review-headroom review-ysweep review-bias
+review: review-squarers review-headroom review-ysweep review-bias review-ports review-zsweep review-op
 
 review-squarers: netlists
 	signoff sim signoff/atamul.toml review_squarers_sweep --corner tt --schematic
 	signoff sim signoff/atamul.toml review_squarers_sweep --corner ss_cold --schematic
 
 review-headroom: netlists benches/review/atamul_headroom.sp
-	signoff sim signoff/atamul.toml review_headroom --corner tt --schematic
-	signoff sim signoff/atamul.toml review_headroom --corner ss_cold --schematic
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/atamul.toml review_headroom --corner $$corner --schematic || exit 1; done
 
 # the y sweep is also the row y_range, and signoff sim exits 1 while that row is missed
 review-ysweep: netlists
@@ -111,6 +111,34 @@ review-ysweep: netlists
 
 review-bias: netlists
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/atamul.toml review_bias_corner --corner $$corner --schematic || exit 1; done
+
+review-ports: netlists
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/atamul.toml review_ports --corner $$corner --schematic || exit 1; done
+
+review-zsweep: netlists
+	signoff sim signoff/atamul.toml review_zsweep --corner ss_cold --schematic
+
+# the whole cell's operating point by Newton's method alone is expected to fail, so the
+# target passes only when ngspice ran and reported the failed DC solution
+review-op: netlists
+	-signoff sim signoff/atamul.toml review_op_newton --corner tt --schematic
+	grep -H 'DC solution failed' build/signoff/atamul.sim.review_op_newton/spec/review_op_newton/tt/run.log
+
+# crossings of the specification's ranges that its three corners leave out, run once
+# outside CI from a configuration outside signoff/; every bench runs at every crossing,
+# and the target fails at the end if any run failed
+CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := bias startup supply vgain ac step thd feedthrough product
+SIM_CORES ?= 1
+
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  echo "simulating $$bench at $(CROSSINGS)"; \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j $(SIM_CORES) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossings/$$bench.log; \
+	done; exit $$status
 
 # datasheet plots, committed as doc/*.png
 # signoff sim exits 1 when a row is missed, and the plots are wanted then too; a run that
