@@ -38,7 +38,7 @@ Xfeed_pfollower pfollower nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 $ 
 
 * level diodes
 Xdiode_pcascode pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 $ strong inversion, top_drain 0.43 v below vdd at tt
-Xdiode_pfollower pfollower pfollower vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=3 nf=1 $ lvt like the flipped followers, top_sense 0.57 v below vdd
+Xdiode_pfollower pfollower pfollower vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=3 nf=1 $ lvt like the flipped followers, top_sense 0.64 v below vdd
 Xdiode_ncascode ncascode ncascode vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=3.4 nf=1 $ strong inversion, bottom_drain near 0.26 v
 Xdiode_nfollower nfollower nfollower vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=7.4 nf=1 $ strong inversion, l splits the bottom_sense headroom between the follower and the cascode
 

@@ -227,7 +227,7 @@ C {lab_pin.sym} 20 3790 1 0 {name=l79 lab=vdd}
 N 20 3840 40 3840 {lab=vdd}
 C {lab_pin.sym} 40 3840 2 0 {name=l80 lab=vdd}
 T {strong inversion, top_drain 0.43 v below vdd at tt} -60 3910 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 3840 0 0 {name=diode_pfollower model=pfet_01v8_lvt spiceprefix=X W=1.5 L=3 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 3840 0 0 {name=diode_pfollower model=pfet_01v8_lvt spiceprefix=X W=1 L=3 nf=1 mult=1}
 N 380 3870 380 3890 {lab=pfollower}
 C {lab_pin.sym} 380 3890 3 0 {name=l81 lab=pfollower}
 N 340 3840 320 3840 {lab=pfollower}
@@ -236,7 +236,7 @@ N 380 3810 380 3790 {lab=vdd}
 C {lab_pin.sym} 380 3790 1 0 {name=l83 lab=vdd}
 N 380 3840 400 3840 {lab=vdd}
 C {lab_pin.sym} 400 3840 2 0 {name=l84 lab=vdd}
-T {lvt like the flipped followers, top_sense 0.57 v below vdd} 300 3910 0 0 0.2 0.2 {layer=8}
+T {lvt like the flipped followers, top_sense 0.64 v below vdd} 300 3910 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 720 3840 0 0 {name=diode_ncascode model=nfet_01v8 spiceprefix=X W=0.5 L=3.4 nf=1 mult=1}
 N 740 3810 740 3790 {lab=ncascode}
 C {lab_pin.sym} 740 3790 1 0 {name=l85 lab=ncascode}
