@@ -1,12 +1,12 @@
 Review runs
 ===========
 
-The review runs check the headroom, gain and bias assumptions of Atamul architecture on the schematic, outside the rows of the specification. They are make targets, run outside CI, and each is a `signoff sim` of a bench under benches/review/ with `--schematic`, which gives the device values. The figures below were made by ``make review`` at commit 282596c, and the leakage figure by the feedthrough bench at commit da15643.
+The review runs check the headroom, gain and bias assumptions of Atamul architecture on the schematic, outside the rows of the specification. They are make targets, run outside CI, and each is a `signoff sim` of a bench under benches/review/ with `--schematic`, which gives the device values. Each section names the command and the commit that made its figures.
 
 Squarer sweep (R1)
 ------------------
 
-``make review-squarers`` sweeps the net input of atamul_squarers alone, fed by ideal class-AB input currents with a common part of 56 uA, over ±3.5·I_B at I_B = 100 uA (high range) and 25 uA (low range), with the sums held 0.65 V under vdd. It prints 8·I_B times the curvature fitted at ±1, ±2 and ±3·I_B, which is the loop's γ.
+``make review-squarers`` (commit 282596c) sweeps the net input of atamul_squarers alone, fed by ideal class-AB input currents with a common part of 56 uA, over ±3.5·I_B at I_B = 100 uA (high range) and 25 uA (low range), with the sums held 0.65 V under vdd. It prints 8·I_B times the curvature fitted at ±1, ±2 and ±3·I_B, which is the loop's γ.
 
 .. list-table::
    :header-rows: 1
@@ -47,55 +47,215 @@ The bench holds I_B at its typical value at ss_cold, while the cell's own I_B th
 Headroom (R2)
 -------------
 
-``make review-headroom`` solves the operating point of the whole cell in the benches' fixture at (I_X, k) = (0, 0), (+200 uA, +1) and (−200 uA, −1), high range, and prints vds − vdsat of every transistor on the signal path of the conveyors, the squarers and the output mirror (215 devices, with the range switches and MOS capacitors left out). The deck is generated from the leaves by benches/review/headroom.tcl. The design review asks for 50 mV in every device. The least margin of each leaf:
+``make review-headroom`` solves the operating point of the whole cell in the benches' fixture, high range, and prints vds − vdsat of every transistor on the signal path of the conveyors, the squarers and the output mirror (215 devices, with the range switches and MOS capacitors left out). It also prints the least margin of each leaf and of the z mirrors, which are the devices that carry 2·sumA and 2·sumB to z together with their reference sides. The deck is generated from the leaves by benches/review/headroom.tcl. The design review asks for 50 mV in every device.
+
+The points (I_X, k) are (0, 0), (±200 uA, ±1), (±200 uA, ±2) and the four points with |I_X| + |I_G| = 4·I(ibo) at k = ±2, where a controlled source adds I_X = ±2·I(ibo). These edge points are the limits of the input range that the product rows judge, and each puts one squarer at one end of its input. I(ibo) is 96.1 uA at tt, 77.4 uA at ss_cold and 132.1 uA at ff_hot, so the edge points lie at I_X = ±192, ±155 and ±264 uA, the last beyond full scale. The figures are from ``make review-headroom`` at commit 242e0e4.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Point
+     - (I_X, k)
      - squarers
      - output mirror
+     - z mirrors
      - conveyor X
      - conveyor G
    * - tt
      - (0, 0)
-     - 171 mV
-     - 86 mV (xp2)
-     - 98 mV
-     - 98 mV
+     - 73 mV (xnfla1)
+     - −83 mV (xqpca)
+     - 219 mV (xndc)
+     - 97 mV (xbottom_cascode)
+     - 97 mV (xbottom_cascode)
    * - tt
      - (+200 uA, +1)
-     - 148 mV
-     - 86 mV
-     - 75 mV (xtop_cascode)
-     - 87 mV
+     - 92 mV (xnflb1)
+     - −83 mV (xqpcb)
+     - 166 mV (xnz1)
+     - 73 mV (xbottom)
+     - 88 mV (xtop_cascode)
    * - tt
      - (−200 uA, −1)
-     - 191 mV
-     - 86 mV
-     - 58 mV (xbottom_follower)
-     - 72 mV
+     - 93 mV (xnflb1)
+     - −83 mV (xqpcb)
+     - 167 mV (xnz1)
+     - 62 mV (xbottom_follower)
+     - 76 mV (xbottom_follower)
+   * - tt
+     - (+200 uA, +2)
+     - 98 mV (xnflb1)
+     - −83 mV (xqpcb)
+     - 117 mV (xnz1)
+     - 73 mV (xbottom)
+     - 76 mV (xtop_cascode)
+   * - tt
+     - (−200 uA, −2)
+     - 99 mV (xnflb1)
+     - −83 mV (xqpcb)
+     - 116 mV (xnz1)
+     - 62 mV (xbottom_follower)
+     - 63 mV (xbottom_follower)
+   * - tt
+     - (+2·I(ibo), +2)
+     - 97 mV (xnflb1)
+     - −83 mV (xqpcb)
+     - 121 mV (xnz1)
+     - 76 mV (xtop_cascode)
+     - 76 mV (xtop_cascode)
+   * - tt
+     - (−2·I(ibo), −2)
+     - 98 mV (xnflb1)
+     - −83 mV (xqpcb)
+     - 120 mV (xnz1)
+     - 63 mV (xbottom_follower)
+     - 63 mV (xbottom_follower)
+   * - tt
+     - (+2·I(ibo), −2)
+     - 98 mV (xnfla1)
+     - −83 mV (xqpca)
+     - 66 mV (xqcb1)
+     - 76 mV (xtop_cascode)
+     - 63 mV (xbottom_follower)
+   * - tt
+     - (−2·I(ibo), +2)
+     - 98 mV (xnfla1)
+     - −83 mV (xqpca)
+     - 65 mV (xqcb1)
+     - 63 mV (xbottom_follower)
+     - 76 mV (xtop_cascode)
    * - ss_cold
      - (0, 0)
-     - 251 mV
-     - 63 mV (xp2)
-     - 66 mV
-     - 66 mV
+     - 179 mV (xnfla1)
+     - −55 mV (xqpca)
+     - 200 mV (xnz1)
+     - 75 mV (xfeed_pcascode)
+     - 75 mV (xfeed_pcascode)
    * - ss_cold
      - (+200 uA, +1)
-     - 106 mV
-     - 63 mV
-     - 54 mV (xbottom)
-     - 66 mV
+     - 187 mV (xnlca1)
+     - −53 mV (xqpcb)
+     - 106 mV (xnz1)
+     - 49 mV (xbottom)
+     - 75 mV (xfeed_pcascode)
    * - ss_cold
      - (−200 uA, −1)
-     - 232 mV
-     - 63 mV
-     - 55 mV (xbottom_cascode)
-     - 66 mV
+     - 173 mV (xpg1a1)
+     - −53 mV (xqpcb)
+     - 106 mV (xnz1)
+     - 53 mV (xbottom_cascode)
+     - 63 mV (xbottom_cascode)
+   * - ss_cold
+     - (+200 uA, +2)
+     - 148 mV (xnlca1)
+     - −55 mV (xqpcb)
+     - 63 mV (xnz1)
+     - 49 mV (xbottom)
+     - 70 mV (xbottom)
+   * - ss_cold
+     - (−200 uA, −2)
+     - 135 mV (xpg1a1)
+     - −55 mV (xqpcb)
+     - 62 mV (xnz1)
+     - 53 mV (xbottom_cascode)
+     - 56 mV (xbottom_cascode)
+   * - ss_cold
+     - (+2·I(ibo), +2)
+     - 171 mV (xnlca1)
+     - −55 mV (xqpcb)
+     - 88 mV (xnz1)
+     - 70 mV (xbottom)
+     - 70 mV (xbottom)
+   * - ss_cold
+     - (−2·I(ibo), −2)
+     - 157 mV (xpg1a1)
+     - −55 mV (xqpcb)
+     - 88 mV (xnz1)
+     - 56 mV (xbottom_cascode)
+     - 56 mV (xbottom_cascode)
+   * - ss_cold
+     - (+2·I(ibo), −2)
+     - 170 mV (xnlcb1)
+     - −55 mV (xqpca)
+     - 108 mV (xqcb1)
+     - 70 mV (xbottom)
+     - 56 mV (xbottom_cascode)
+   * - ss_cold
+     - (−2·I(ibo), +2)
+     - 157 mV (xpg1b1)
+     - −55 mV (xqpca)
+     - 108 mV (xqcb1)
+     - 56 mV (xbottom_cascode)
+     - 70 mV (xbottom)
+   * - ff_hot
+     - (0, 0)
+     - −126 mV (xnfla1)
+     - −89 mV (xqpca)
+     - 26 mV (xndc)
+     - −57 mV (xbottom_follower)
+     - −57 mV (xbottom_follower)
+   * - ff_hot
+     - (+200 uA, +1)
+     - −112 mV (xnflb1)
+     - −89 mV (xqpcb)
+     - 81 mV (xndc)
+     - −33 mV (xtop_follower)
+     - −20 mV (xtop_follower)
+   * - ff_hot
+     - (−200 uA, −1)
+     - −110 mV (xnflb1)
+     - −89 mV (xqpcb)
+     - 80 mV (xndc)
+     - −96 mV (xbottom_follower)
+     - −88 mV (xbottom_follower)
+   * - ff_hot
+     - (+200 uA, +2)
+     - −104 mV (xnflb1)
+     - −89 mV (xqpcb)
+     - 49 mV (xnzc1)
+     - −33 mV (xtop_follower)
+     - −39 mV (xtop_follower)
+   * - ff_hot
+     - (−200 uA, −2)
+     - −103 mV (xnflb1)
+     - −89 mV (xqpcb)
+     - 49 mV (xnzc1)
+     - −96 mV (xbottom_follower)
+     - −102 mV (xbottom_follower)
+   * - ff_hot
+     - (+2·I(ibo), +2)
+     - −101 mV (xnflb1)
+     - −89 mV (xqpcb)
+     - 33 mV (xnzc1)
+     - −39 mV (xtop_follower)
+     - −39 mV (xtop_follower)
+   * - ff_hot
+     - (−2·I(ibo), −2)
+     - −99 mV (xnflb1)
+     - −89 mV (xqpcb)
+     - 33 mV (xnzc1)
+     - −102 mV (xbottom_follower)
+     - −102 mV (xbottom_follower)
+   * - ff_hot
+     - (+2·I(ibo), −2)
+     - −100 mV (xnfla1)
+     - −89 mV (xqpca)
+     - −36 mV (xqcb1)
+     - −39 mV (xtop_follower)
+     - −102 mV (xbottom_follower)
+   * - ff_hot
+     - (−2·I(ibo), +2)
+     - −100 mV (xnfla1)
+     - −89 mV (xqpca)
+     - −36 mV (xqcb1)
+     - −102 mV (xbottom_follower)
+     - −39 mV (xtop_follower)
 
-Every device keeps at least 58 mV at tt and 54 mV at ss_cold. The first cut of the cell did not: its output mirror units and its conveyor copies were up to 63 mV into triode at full scale, which the notes on design failures describe. The run covers k = ±1 only, so the squarer and z-mirror headroom at |I_X| + |I_G| = 4·I_B (k = ±2) is not yet shown.
+At tt and ss_cold every squarer device keeps at least 73 mV and every z mirror device at least 62 mV at every point, k = ±2 included. The conveyors keep 62 mV at tt and 49 mV at ss_cold (xbottom at +200 uA). Three groups fall short.
+
+- The output mirror's sum pickup cascodes (xqpca, xqpcb) are in triode at every point and corner, by 83 mV at tt, 55 mV at ss_cold and 89 mV at ff_hot. At tt their vds is 147 mV against a vdsat of 230 mV, and gm/gds is about 1.6. They have been so since the sums were held 0.57 V under vdd (commit 3326d21). The run of commit 282596c kept 86 mV in the output mirror.
+- At ff_hot the flipped followers leave saturation even at rest. The conveyors' bottom follower keeps 41 mV of vds against 99 mV of vdsat, with gds at 373 uS above its gm of 271 uS, and the squarers' level followers (xnfl) keep 35 mV of vds with gds three times gm, so these loops have almost no gain there. At the full-scale and edge points the conveyors' top follower reaches −39 mV and the bottom follower −102 mV.
+- At ff_hot the z mirrors keep 49 mV at (±200 uA, ±2), but the pfet cascodes of the 2·sumB mirror (xqcb) go 36 mV into triode at the edge points (+2·I(ibo), −2) and (−2·I(ibo), +2), where squarer B carries its largest input. Those points lie at 264 uA, beyond full scale.
 
 Leakage from g (R3)
 -------------------
@@ -105,7 +265,7 @@ The feedthrough bench at tt without mismatch (``signoff sim signoff/atamul.toml 
 Y sweep (R5)
 ------------
 
-``make review-ysweep`` sweeps y over vcm ± 0.2 V with the conveyor alone, its bias at 20 uA and its copies at 0.4 V, and prints V_X − V_Y and vds − vdsat of the output stage, the input follower and level diode, their bias devices and both pickups.
+``make review-ysweep`` (commit 282596c) sweeps y over vcm ± 0.2 V with the conveyor alone, its bias at 20 uA and its copies at 0.4 V, and prints V_X − V_Y and vds − vdsat of the output stage, the input follower and level diode, their bias devices and both pickups.
 
 .. list-table::
    :header-rows: 1
@@ -147,12 +307,12 @@ Y sweep (R5)
      - −20.1 mV
      - −17 mV (output nfet)
 
-Over vcm ± 0.1 V every device stays at least 66 mV out of triode at both corners. At ss_cold the ends of ± 0.2 V take the output nfets and the bias sink into triode, so the pin table gives vcm ± 0.1 V. The same bench prints the least margin over the whole sweep as y_margin_mv, which the project's row y_range holds to 50 mV at every corner. It reads 10 mV at tt, −17 mV at ss_cold and 13 mV at ff_hot. The conveyor alone reads a Y-to-X gain of 0.964 and 0.961 at tt and 0.949 and 0.948 at ss_cold over ± 0.1 V. In the whole cell, with its bias at 16 uA and the squarers as load, the vgain row reads 0.952 at ss_cold.
+Over vcm ± 0.1 V every device stays at least 66 mV out of triode at both corners. At ss_cold the ends of ± 0.2 V take the output nfets and the bias sink into triode, so the pin table gives vcm ± 0.1 V. The same bench prints the least margin over the whole sweep as y_margin_mv, which the project's row y_range holds to 50 mV at every corner. It reads 10 mV at tt, −17 mV at ss_cold and 13 mV at ff_hot. The conveyor alone reads a Y-to-X gain of 0.964 and 0.961 at tt and 0.949 and 0.948 at ss_cold over ± 0.1 V. In the whole cell, with its bias at 16 uA and the squarers as load, the vgain row reads 0.952 at ss_cold. The same figures were read again at commit 83ea13c (10.2, −16.7 and 12.5 mV). At ff_hot the limit is the bottom pickup's follower, at 13 mV over the whole sweep. One change of the conveyor, a wider follower level diode, was tried and withdrawn, as the note "Y range of the conveyor at ss_cold" describes.
 
 Bias over the corners (R9)
 --------------------------
 
-``make review-bias`` solves atamul_bias alone at each corner.
+``make review-bias`` (commit 282596c) solves atamul_bias alone at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +339,63 @@ Bias over the corners (R9)
      - 0.21 uA
 
 I_B spans 0.80 to 1.38 of its typical value. With the ibo pin anywhere from 0.4 V to vdd − 0.1 V, I(ibo) moves by 0.12 % (tt), 0.10 % (ss_cold) and 0.18 % (ff_hot), and over a supply of 1.62 to 1.98 V by 0.31 to 0.34 %. The ibo ratio between ranges is 3.95 rather than 4 because each range's ibo units are trimmed to that range's gain at tt.
+
+Z compliance (R10)
+------------------
+
+``make review-zsweep`` (``signoff sim signoff/atamul.toml review_zsweep --corner ss_cold --schematic``, commit 054f4ad) holds k = 1 and I_X at +200 uA and then −200 uA, and moves the level of the load at z by the DC value of the fixture's sense source, which lies in series with the load's x port. It reads I_Z where v(z) − vcm crosses ±0.2 V and prints the span of I_Z over that range in % of full scale. The design review asks for under 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - I_X
+     - I_Z at vcm + 0.2 V
+     - I_Z at vcm − 0.2 V
+     - change
+   * - +200 uA
+     - 200.25 uA
+     - 197.34 uA
+     - 1.45 %
+   * - −200 uA
+     - −199.90 uA
+     - −203.10 uA
+     - 1.60 %
+
+Both miss the 1 %. The change is twice what R_Z at I_X = 0 predicts (0.72 % over 0.4 V), because at full scale the z mirrors carry more current. A scratch sweep in 0.1 V steps at +200 uA gave about 150 kOhm in the middle of the range and a steeper slope toward vcm − 0.2 V. The run was made at ss_cold alone.
+
+Port impedances (R16)
+---------------------
+
+``make review-ports`` runs benches/review/atamul_ports.sp on the whole cell in the benches' fixture at I_X = 0, k = 1, high range (``signoff sim signoff/atamul.toml review_ports --corner CORNER --schematic``, commit c733f83). R_X and R_G are the real part of V over I at 10 Hz for a test current into x and g. R_Z is read with a test voltage in series with the load, as V(z) over the current into z. C_Y is the imaginary part of the Y input admittance at 1 MHz, from the current through the 1 kOhm source resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - r_x_ohm
+     - r_g_ohm
+     - r_z_ohm
+     - c_y_ff
+   * - tt
+     - 868
+     - 637
+     - 229 k
+     - 2.5
+   * - ss_cold
+     - 1073
+     - 719
+     - 278 k
+     - 3.5
+   * - ff_hot
+     - 692
+     - 548
+     - 136 k
+     - 2.2
+
+R_X is above the plan's 1 kOhm at ss_cold. R_G is lower than R_X because the G conveyor carries I_G = I(ibo) at k = 1. C_Y is small because the input follower's gate-source capacitance is bootstrapped by its own source, and the conveyor carries no estimated wire load on yin, so the route to the pin is not in the figure.
+
+Operating point (R17)
+---------------------
+
+``make review-op`` solves the whole cell's operating point by Newton's method alone (benches/review/atamul_op_newton.sp, commit 2b84c43). It fails at tt, ss_cold and ff_hot. The note "DC operating points of the whole cell" gives the cause, the runs that were tried and why no .nodeset was added.
+
