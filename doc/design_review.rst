@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the cell, Atamul architecture, was reviewed before design for headroom, range, stability and start-up at the worst corner, with real loads, and its budgets were recomputed. A second review of the plan and the specification followed. This table keeps every finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic. They come from `signoff run` and ``make review`` at commit 282596c, except figures of the first cut, which come from commit 12b28bb, the first feedthrough figure over mismatch, from commit 7d5c90c, and I(g), from commit da15643. The review runs are described, with their commands and full results, in the review runs document.
+The plan of the cell, Atamul architecture, was reviewed before design for headroom, range, stability and start-up at the worst corner, with real loads, and its budgets were recomputed. A second review of the plan and the specification followed. This table keeps every finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic. They come from `signoff run` and ``make review`` at commit 282596c, except figures of the first cut, which come from commit 12b28bb, the first feedthrough figure over mismatch, from commit 7d5c90c, and I(g), from commit da15643. The headroom run at k = ±2 and at three corners comes from commit 242e0e4 and the z sweep from commit 054f4ad. The review runs are described, with their commands and full results, in the review runs document.
 
 Findings
 --------
@@ -23,8 +23,8 @@ Findings
    * - R2
      - Sum pickups on pfet_01v8 leave the squarers in triode at ss_cold.
      - serious
-     - Low-voltage pickups take the sums and the conveyor copies. The first headroom run found the output mirror units and the conveyor copies up to 63 mV into triode at full scale, and both were fixed. Every device on the signal path now keeps at least 58 mV at tt and 54 mV at ss_cold. The run covers k = ±1 only.
-     - headroom run (R2), thd at ss_cold
+     - Low-voltage pickups take the sums and the conveyor copies. The first headroom run found the output mirror units and the conveyor copies up to 63 mV into triode at full scale, and both were fixed. With the sums held 0.57 V under vdd, the sum pickup cascodes are in triode at every point (83 mV at tt, 55 mV at ss_cold). At ff_hot the flipped followers of the conveyors and squarers leave saturation even at rest. At k = ±2 the squarers keep 73 mV and the z mirrors 62 mV at tt and ss_cold, and the z mirrors go 36 mV into triode at ff_hot at the edge of the input range. These stand on the pending list.
+     - headroom run (R2) at k = ±1 and ±2, three corners; thd at ss_cold
    * - R3
      - Source networks returned to vss draw 0.9 uA from x and g.
      - serious
@@ -63,8 +63,8 @@ Findings
    * - R10
      - z cannot comply over vcm ± 0.3 V.
      - minor
-     - z complies over vcm ± 0.2 V in the pin table. The output mirror's cascode bias was raised, and with z at vcm every z-mirror device keeps at least 63 mV at full scale at ss_cold. The sweep of the load level over vcm ± 0.2 V has not been run yet.
-     - headroom run (R2) at vcm only; the load sweep is not built
+     - z complies over vcm ± 0.2 V in the pin table. The output mirror's cascode bias was raised. The sweep of the load level over vcm ± 0.2 V at ss_cold moves I_Z by 1.45 % (+200 uA) and 1.60 % (−200 uA) of full scale against the 1 % asked, so the case stands on the pending list.
+     - z sweep (R10) at ss_cold; headroom run (R2)
    * - R11
      - vgain prints two half-range gains under one name.
      - minor, no change
@@ -96,7 +96,7 @@ Second review
    * - C2
      - I_G reaches 2·I_B, yet every bench stopped at k = 1, and at ss_cold a squarer input of 400 uA lies beyond the loop's range.
      - serious
-     - The product bench adds k = ±2 in both ranges, judged by the project's row product_wide (4 %) over the points inside |I_X| + |I_G| ≤ 4·I_B. It reads 7.43 % at tt, 3.91 % at ss_cold and 14.6 % at ff_hot, so the row is unmet at tt and ff_hot. The headroom run covers k = ±1 only.
+     - The product bench adds k = ±2 in both ranges, judged by the project's row product_wide (4 %) over the points inside |I_X| + |I_G| ≤ 4·I_B. It reads 7.43 % at tt, 3.91 % at ss_cold and 14.6 % at ff_hot, so the row is unmet at tt and ff_hot. The headroom run at k = ±2 keeps every squarer device at least 73 mV out of triode at tt and ss_cold.
      - product bench, row product_wide
    * - C3
      - The conveyor's input branch has no headroom at 1.62 V over vcm ± 0.2 V, and that range was never simulated.
