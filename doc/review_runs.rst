@@ -399,3 +399,130 @@ Operating point (R17)
 
 ``make review-op`` solves the whole cell's operating point by Newton's method alone (benches/review/atamul_op_newton.sp, commit 2b84c43). It fails at tt, ss_cold and ff_hot. The note "DC operating points of the whole cell" gives the cause, the runs that were tried and why no .nodeset was added.
 
+
+Crossings
+---------
+
+The specification's three corners leave out five crossings of its ranges, which were run once, outside CI. benches/crossings/crossings.toml, which lies outside signoff/ and includes no locked file, defines them and the whole cell's benches. ``make crossings SIM_CORES=2`` runs every bench at every crossing with ``signoff sim benches/crossings/crossings.toml BENCH --corner CROSSINGS``, with the output mirror from its extracted layout as in CI. The figures are from commit f82b81b, whose circuits are those of commit 83ea13c. No row is defined in that configuration, so each figure is compared here with the specification's limit. The feedthrough figure is the nominal one, without mismatch, and the supply current is held by its row at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - process
+     - vdd
+     - temperature
+     - res and cap
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_hot_low_supply
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - 0 C
+     - low
+   * - ss_cold_rc_low
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+   * - ff_hot_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_hot_low_supply
+     - ff_cold
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - ib_ratio
+     - 4.016
+     - 4.016
+     - 4.016
+     - 4.016
+     - 4.016
+   * - I(ibo), high range
+     - 99.0 uA
+     - 131.6 uA
+     - 103.5 uA
+     - 105.4 uA
+     - 97.3 uA
+   * - settle_pct, worse of two
+     - 0.005
+     - 0.005
+     - 0.018
+     - 0.0004
+     - 0.020
+   * - idd_ma
+     - 2.43
+     - 3.22
+     - 2.72
+     - 2.59
+     - 2.55
+   * - gain below and above vcm
+     - 0.950, **0.903**
+     - **0.902**, **0.546**
+     - 0.966, 0.967
+     - **0.947**, **0.945**
+     - 0.966, 0.964
+   * - bw_mhz
+     - **47.8**
+     - **48.2**
+     - 72.1
+     - 67.2
+     - 55.4
+   * - gain_dc of the ac bench
+     - 0.946
+     - 0.781
+     - 0.986
+     - 1.026
+     - 0.955
+   * - overshoot_pct
+     - 2.9
+     - 2.3
+     - 5.1
+     - 6.4
+     - 2.9
+   * - thd_pct
+     - **2.96**
+     - **5.85**
+     - 0.83
+     - 0.92
+     - 1.11
+   * - ft_pct, nominal
+     - 0.33
+     - 0.38
+     - 0.76
+     - 0.34
+     - 0.34
+   * - err_pct (product)
+     - **17.6**
+     - **41.6**
+     - 3.45
+     - 3.18
+     - **4.88**
+   * - wide_err_pct (product_wide)
+     - **37.9**
+     - **85.6**
+     - **11.95**
+     - **6.68**
+     - **10.46**
+
+Figures in bold miss their row. The bias block, its start-up and the step response hold at every crossing.
+
+At 1.62 V and 85 C the cell stops working as a multiplier in both processes. The conveyor alone (``signoff sim benches/crossings/crossings.toml review_conveyor_ysweep --corner CORNER --schematic``, commit f8264e7) shows why. Its output nfet runs out of drain voltage as soon as X rises above vcm, by 74 mV at vcm + 0.2 V at ss_hot and 41 mV already at vcm + 0.1 V at ff_hot_low_supply, because top_sense stays about 0.6 V under a supply that no longer leaves room for it. The bottom pickup's follower is out of saturation at every y (−25 to −47 mV at ss_hot). In the whole cell at ff_hot_low_supply the X conveyor's output nfet is 13 mV into triode even at rest, with X at vcm, and the ac bench's gain at I_X = 0 falls to 0.78. The headroom run at these two crossings (same command with review_headroom, commit f8264e7) also finds, at rest, the squarers' level followers at −53 and −123 mV and the output mirror's cascode bias source xp2 at −146 and −244 mV.
+
+At ss_cold_rc_low the voltage gain misses by 0.005. The low sheet resistance raises I(ibo) to 105 uA against 77 uA at ss_cold, and the conveyor biases, which follow I_B, rise with it. ff_hot_rc_high misses the product row as ff_hot does, by less (4.88 % against 9.96 %). ff_cold meets every row but product_wide, which is unmet at tt and ff_hot as well.

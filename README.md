@@ -73,6 +73,7 @@ The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT
     make          # netlists the leaves, simulates every bench at tt and prints the table
     make test     # measurement tests, then signoff run on every configuration; what CI runs
     make review   # the review runs of doc/review_runs.rst, outside CI
+    make crossings   # every block's shortest bench at the crossings of the specification's ranges, outside CI
     make plots    # the datasheet's plots, from the tt runs of the product and step benches
     make layout   # the drawn leaves, as build/layout/*.gds
     make layout-plot   # doc/atamul_outmirror_layout.png from the output mirror's GDS
