@@ -307,7 +307,7 @@ Y sweep (R5)
      - −20.1 mV
      - −17 mV (output nfet)
 
-Over vcm ± 0.1 V every device stays at least 66 mV out of triode at both corners. At ss_cold the ends of ± 0.2 V take the output nfets and the bias sink into triode, so the pin table gives vcm ± 0.1 V. The same bench prints the least margin over the whole sweep as y_margin_mv, which the project's row y_range holds to 50 mV at every corner. It reads 10 mV at tt, −17 mV at ss_cold and 13 mV at ff_hot. The conveyor alone reads a Y-to-X gain of 0.964 and 0.961 at tt and 0.949 and 0.948 at ss_cold over ± 0.1 V. In the whole cell, with its bias at 16 uA and the squarers as load, the vgain row reads 0.952 at ss_cold. The same figures were read again at commit 83ea13c (10.2, −16.7 and 12.5 mV). At ff_hot the limit is the bottom pickup's follower, at 13 mV over the whole sweep. One change of the conveyor, a wider follower level diode, was tried and withdrawn, as the note "Y range of the conveyor at ss_cold" describes.
+Over vcm ± 0.1 V every device stays at least 66 mV out of triode at both corners. At ss_cold the ends of ± 0.2 V take the output nfets and the bias sink into triode, so the pin table gives vcm ± 0.1 V. The same bench prints the least margin over the whole sweep as y_margin_mv, which the project's row y_range holds to 50 mV at every corner. It reads 10 mV at tt, −17 mV at ss_cold and 13 mV at ff_hot, and read the same at commit 83ea13c (10.2, −16.7 and 12.5 mV). The conveyor alone reads a Y-to-X gain of 0.964 and 0.961 at tt and 0.949 and 0.948 at ss_cold over ± 0.1 V. In the whole cell, with its bias at 16 uA and the squarers as load, the vgain row reads 0.952 at ss_cold. At ff_hot the limit is the bottom pickup's follower, at 13 mV over the whole sweep. One change of the conveyor, a wider follower level diode, was tried and withdrawn, as the note "Y range of the conveyor at ss_cold" describes.
 
 Bias over the corners (R9)
 --------------------------
@@ -523,6 +523,6 @@ The specification's three corners leave out five crossings of its ranges, which 
 
 Figures in bold miss their row. The bias block, its start-up and the step response hold at every crossing.
 
-At 1.62 V and 85 C the cell stops working as a multiplier in both processes. The conveyor alone (``signoff sim benches/crossings/crossings.toml review_conveyor_ysweep --corner CORNER --schematic``, commit f8264e7) shows why. Its output nfet runs out of drain voltage as soon as X rises above vcm, by 74 mV at vcm + 0.2 V at ss_hot and 41 mV already at vcm + 0.1 V at ff_hot_low_supply, because top_sense stays about 0.6 V under a supply that no longer leaves room for it. The bottom pickup's follower is out of saturation at every y (−25 to −47 mV at ss_hot). In the whole cell at ff_hot_low_supply the X conveyor's output nfet is 13 mV into triode even at rest, with X at vcm, and the ac bench's gain at I_X = 0 falls to 0.78. The headroom run at these two crossings (same command with review_headroom, commit f8264e7) also finds, at rest, the squarers' level followers at −53 and −123 mV and the output mirror's cascode bias source xp2 at −146 and −244 mV.
+At 1.62 V and 85 C the cell stops working as a multiplier in both processes. The conveyor alone (``signoff sim benches/crossings/crossings.toml review_conveyor_ysweep --corner CORNER --schematic``, commit f8264e7) shows why. Its output nfet runs out of drain voltage as soon as X rises above vcm, by 74 mV at vcm + 0.2 V at ss_hot and 41 mV already at vcm + 0.1 V at ff_hot_low_supply, because top_sense stays about 0.6 V under vdd, which at 1.62 V leaves too little above X. The bottom pickup's follower is out of saturation at every y (−25 to −47 mV at ss_hot). In the whole cell at ff_hot_low_supply the X conveyor's output nfet is 13 mV into triode even at rest, with X at vcm, and the ac bench's gain at I_X = 0 falls to 0.78. The headroom run at these two crossings (same command with review_headroom, commit f8264e7) also finds, at rest, the squarers' level followers at −53 and −123 mV and the output mirror's cascode bias source xp2 at −146 and −244 mV.
 
 At ss_cold_rc_low the voltage gain misses by 0.005. The low sheet resistance raises I(ibo) to 105 uA against 77 uA at ss_cold, and the conveyor biases, which follow I_B, rise with it. ff_hot_rc_high misses the product row as ff_hot does, by less (4.88 % against 9.96 %). ff_cold meets every row but product_wide, which is unmet at tt and ff_hot as well.
