@@ -1,7 +1,7 @@
 DC operating points of the whole cell
 =====================================
 
-No DC operating point of the whole cell converges by Newton's method alone. ngspice finds each point only through its fallbacks, which cost 3 to 7 s a point. Which fallback answers depends on the corner and the point.
+No DC operating point of the whole cell converges by Newton's method alone. ngspice finds each point only through its fallbacks, which cost 3 to 7 s a point. Which fallback answers depends on the corner and the point, as the scratch runs listed under Runs show for the operating point of the benches' fixture, high range, on the schematic.
 
 .. list-table::
    :header-rows: 1
