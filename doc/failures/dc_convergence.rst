@@ -22,7 +22,7 @@ No DC operating point of the whole cell converges by Newton's method alone. ngsp
      - 0 and 1
      - dynamic gmin stepping
 
-The bench benches/review/atamul_op_newton.sp solves the operating point of the whole cell in the benches' fixture (I_X = 0, k = 1, high range) with gmin stepping, source stepping and the transient fallback turned off. ``make review-op`` runs it at tt, and it was run at the three corners at commit 2b84c43 with ``signoff sim signoff/atamul.toml review_op_newton --corner CORNER --schematic``. Every run fails with "DC solution failed".
+The bench benches/review/atamul_op_newton.sp solves the operating point of the whole cell in the benches' fixture (I_X = 0, k = 1, high range) with gmin stepping, source stepping and the transient fallback turned off (gminsteps=0, srcsteps=0 and the command optran 1 0 0 0 10u 0). The option noopiter is not set, because it would skip the plain Newton solve that is left. ``make review-op`` runs it at tt, and it was run at the three corners at commit 2b84c43 with ``signoff sim signoff/atamul.toml review_op_newton --corner CORNER --schematic``. Every run fails with "DC solution failed".
 
 .. list-table::
    :header-rows: 1
