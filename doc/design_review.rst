@@ -136,13 +136,13 @@ The first cut of the whole cell was reviewed by reading its leaves, benches and 
    * - R16
      - R_X is about 1.1 kOhm at ss_cold, above the plan's 1 kOhm.
      - minor
-     - No change. The port-impedance bench is not built yet.
-     - not covered yet (pending row port_impedance)
+     - No change. The port bench reads R_X of 868 ohm (tt), 1073 ohm (ss_cold) and 692 ohm (ff_hot) at I_X = 0, so R_X stays above 1 kOhm at ss_cold. The datasheet does not carry the port impedances yet.
+     - port bench (make review-ports); pending row datasheet_ports
    * - R17
      - No DC point of the whole cell converges without source stepping.
      - minor
-     - Not investigated further. The benches keep their transient staircases.
-     - not covered yet (pending row dc_convergence)
+     - Investigated, not fixed. Newton's method alone fails at every corner with 154 to 175 nodes unconverged, and the conveyor, the bias block and the output mirror fail alone too. The nodes that Newton cannot find are held by local loops that are open at the start (flipped-follower sense nodes, cascoded diodes, the beta-multiplier core), and gmin and source stepping reach the same point within 1.7 uV, so no second stable state was found. The benches keep their transient staircases.
+     - Newton-only operating point (make review-op), note on DC operating points; pending row dc_convergence
    * - R18
      - Range switching leaves the low range a quarter of the matched area.
      - serious
