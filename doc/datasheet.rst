@@ -35,7 +35,7 @@ Pins
      - low-impedance current input I_G
    * - z
      - analog out
-     - vcm ± 0.2 V, not yet swept
+     - vcm ± 0.2 V, I_Z moves up to 1.6 % of full scale over it at ss_cold
      - high-impedance output, I_Z = I_X·I_G/I_B
    * - vcm
      - analog in
@@ -88,8 +88,8 @@ Ranges
      - 100 uA
      - 25 uA
    * - I(ibo) at tt
-     - 97.5 uA
-     - 24.7 uA
+     - 96.1 uA
+     - 23.9 uA
    * - full scale of I_X and I_Z
      - ±200 uA
      - ±50 uA
@@ -100,12 +100,12 @@ Ranges
      - I(ibo)
      - I(ibo)
 
-Full scale is an absolute current at every corner. I_B follows the beta multiplier over the corners, from 80.1 uA (ss_cold) to 138.2 uA (ff_hot) in the high range. These figures, and I_B and I(ibo) in the table above, come from the bias review run of make review at commit 282596c.
+Full scale is an absolute current at every corner. I_B follows the beta multiplier over the corners, from 80.0 uA (ss_cold) to 138.1 uA (ff_hot) in the high range, and I(ibo) from 77.4 to 132.1 uA. These figures, and I_B and I(ibo) in the table above, come from the bias table of the gain budget (``make budget`` at commit 341ac06, the same bias circuit as now).
 
 Characteristics
 ---------------
 
-Figures from `signoff run` at commit 282596c (the benches tightened at da15643 give the same figures), on the schematic with junction areas and estimated wire loads. Rows of the specification are marked with their limit, and a figure that misses its limit is in bold.
+Figures from `signoff run signoff/atamul.toml` at commit 7e7a856. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), the bias block and the conveyors from their schematics with junction areas and estimated wire loads. Rows of the specification are marked with their limit, and a figure that misses its limit is in bold.
 
 .. list-table::
    :header-rows: 1
@@ -119,69 +119,75 @@ Figures from `signoff run` at commit 282596c (the benches tightened at da15643 g
    * - THD of I_Z
      - I_X 160 uA at 1 MHz, k = 1, high range
      - ≤ 2 %
-     - 1.18 %
-     - 1.87 %
-     - 0.95 %
+     - 1.09 %
+     - 1.79 %
+     - 1.00 %
    * - X-to-Z bandwidth, −3 dB
      - k = 1, high range
      - ≥ 50 MHz
-     - 58.8 MHz
-     - 57.7 MHz
-     - 60.8 MHz
+     - 61.4 MHz
+     - 52.0 MHz
+     - 61.7 MHz
+   * - G-to-Z bandwidth, −3 dB
+     - I_X = 100 uA, k = 1, high range
+     -
+     - 63.0 MHz
+     - 58.5 MHz
+     - 63.2 MHz
    * - Y-to-X voltage gain
      - y = vcm ± 0.1 V, I_X = 0
      - 0.95 to 1.00
-     - 0.961, 0.963
-     - 0.952, 0.952
+     - 0.961, 0.964
+     - 0.953, 0.953
      - 0.960, 0.966
-   * - V_X − V_Y
-     - y = vcm, I_X = 0
-     -
-     - −0.1 mV
-     - +3.3 mV
-     - −4.0 mV
-   * - feedthrough, mean + 3σ of 30 samples
+   * - X feedthrough, mean + 3σ of 30 samples
      - k = 0, I_X at ±FS, worse range
      - ≤ 3 %
-     - **10.5 %**
+     - **10.65 %**
      - not judged
      - not judged
+   * - G-to-Z feedthrough, without mismatch
+     - I_X = 0, I_G at ±FS, worse range
+     - ≤ 3 % (project row)
+     - 1.69 %
+     - 1.25 %
+     - 2.20 %
    * - I(ibo) ratio between ranges
      -
      - 3.88 to 4.12
-     - 3.952
-     - 3.951
-     - 3.952
+     - 4.016
+     - 4.016
+     - 4.016
    * - I(ibo) error after start-up
      - 5 us after a 10 us supply ramp, and after en rises
      - ≤ 1 %
-     - < 0.002 %
-     - < 0.002 %
-     - < 0.002 %
+     - < 0.001 %
+     - 0.005 %
+     - 0.011 %
    * - supply current
      - quiescent, high range
      - ≤ 2.7 mA at tt
-     - 2.46 mA
+     - 2.45 mA
      - not judged
      - not judged
    * - product error
      - DC grid, k = ±0.5, ±1, both ranges
      - ≤ 2 % at tt, ≤ 4 %
-     - 1.65 %
-     - 3.76 %
-     - **9.96 %**
+     - 1.72 %
+     - 3.90 %
+     - **10.19 %**
    * - product error, k = ±2
      - \|I_X\| + \|I_G\| ≤ 4·I_B, both ranges
      - ≤ 4 % (project row)
-     - **7.43 %**
-     - 3.91 %
-     - **14.6 %**
+     - **6.12 %**
+     - 3.84 %
+     - **14.33 %**
    * - I_Z overshoot
      - 20 uA step of I_X, 1 ns edge, k = 1
      - ≤ 10 %
-     - 1.2 %
-     - 6.3 %
-     - 0.8 %
+     - 8.0 %
+     - 9.0 %
+     - 2.5 %
    * - least vds − vdsat of the conveyor
      - y = vcm ± 0.2 V (project row)
      - ≥ 50 mV
@@ -189,7 +195,7 @@ Figures from `signoff run` at commit 282596c (the benches tightened at da15643 g
      - **−17 mV**
      - **13 mV**
 
-Without mismatch, at tt, the feedthrough reads 0.20 %, the static output offset 0.08 % of full scale, and I(g) at k = 0 reads 0.09 nA (feedthrough bench, commit da15643). Over 30 samples the feedthrough reads 3.99 ± 2.17 % in the low range and 1.72 ± 0.91 % in the high range, and the static output offset 6.3 ± 4.0 % of the low range's full scale (the same run as the table). The conveyor holds V_X − V_Y within 9 mV over y = vcm ± 0.1 V at tt and ss_cold (conveyor alone), which the pin table gives as the y range (y sweep of make review, commit 282596c). The stretch rows, THD of 1 % and bandwidth of 150 MHz, are missed. The model row is not measured, because the model is not built yet. Every unmet figure is listed, with its reason, in the project's pending list.
+Without mismatch, at tt, the X feedthrough reads 0.45 %, the static output offset 0.38 % of full scale, and I(g) at k = 0 reads 0.12 nA. At ff_hot the static output offset reaches 3.0 % of the low range's full scale. Over 30 samples the X feedthrough reads 4.03 ± 2.27 % in the low range and 1.87 ± 0.95 % in the high range, the static output offset 6.5 ± 3.8 % and the G-to-Z feedthrough 4.5 ± 2.6 % of the worse range's full scale (the same run as the table). The G-to-Z bandwidth comes from the ac bench at each corner (`signoff sim signoff/atamul.toml ac`, commits df6c971 and af8e622, the same circuits as the table). The conveyor holds V_X − V_Y within 9 mV over y = vcm ± 0.1 V at tt and ss_cold (conveyor alone), which the pin table gives as the y range (y sweep of make review, commit 282596c, the same conveyor as now). The stretch rows, THD of 1 % and bandwidth of 150 MHz, are missed. The model row is not measured, because the model is not built yet. Every unmet figure is listed, with its reason, in the project's pending list. The cell stops multiplying at 1.62 V and 85 C, a crossing of the specification's ranges that its corners leave out (review runs, section on crossings).
 
 Curves
 ------
@@ -206,9 +212,25 @@ Curves
 
    I_Z for a 20 uA step of I_X with a 1 ns edge, k = 1, tt (step bench).
 
-The plots are drawn by ``make plots`` from runs at commit da15643.
+The plots are drawn by ``make plots`` from runs at commit 7e7a856, with the squarer pair and the output mirror extracted.
 
 Layout
 ------
 
-The cell is not drawn yet. Its area is not reported, and every figure above is from the schematic with junction areas and estimated wire loads.
+The squarer pair and the output mirror are drawn in Magic and pass DRC (the kit's KLayout deck and Magic's full rules) and LVS, as the layout document describes. The bias block and the conveyors are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Area
+   * - atamul_squarers
+     - 24226 um² (138.8 × 174.5 um)
+   * - atamul_outmirror
+     - 6117 um² (91.9 × 66.6 um)
+
+The areas are the figures CELL.area_um2 of the lvs checks of `signoff run signoff/atamul_squarers.toml` (commit 8457a1c) and `signoff run signoff/atamul_outmirror.toml --only drc,lvs` (commit e653586). The cell's whole area is not estimated yet.
+
+.. image:: atamul_squarers_layout.png
+
+.. image:: atamul_outmirror_layout.png

@@ -7,7 +7,7 @@ set key outside right
 
 # transfer, high range
 set output out."/product_transfer.png"
-set title "I_Z against I_X, high range, tt (schematic)"
+set title "I_Z against I_X, high range, tt (extracted core)"
 set xlabel "I_X (uA)"
 set ylabel "I_Z (uA)"
 plot for [k in "-2 -1 -0.5 0.5 1 2"] product."/product_high_".k.".dat" \
@@ -15,7 +15,7 @@ plot for [k in "-2 -1 -0.5 0.5 1 2"] product."/product_high_".k.".dat" \
 
 # error in both ranges, inside the input range only
 set output out."/product_error.png"
-set title "I_Z - I_X·I_G/I_B in % of full scale, tt (schematic)"
+set title "I_Z - I_X·I_G/I_B in % of full scale, tt (extracted core)"
 set ylabel "error (% of full scale)"
 set xrange [-100:100]
 set xlabel "I_X (% of full scale)"
@@ -29,7 +29,7 @@ plot for [k in "-2 -1 -0.5 0.5 1 2"] product."/product_high_".k.".dat" \
 
 # step response
 set output out."/step_response.png"
-set title "I_Z for a 20 uA step of I_X, k = 1, high range, tt (schematic)"
+set title "I_Z for a 20 uA step of I_X, k = 1, high range, tt (extracted core)"
 set xlabel "time (ns)"
 set ylabel "I_Z (uA)"
 unset key
