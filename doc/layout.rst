@@ -93,9 +93,9 @@ The ports are labelled in the top cell in the order of the schematic.
 Checks
 ------
 
-The leaf has a configuration of its own, signoff/atamul_outmirror.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/outmirror_gain.sp, draws sums of 0.5 to 3.5·I_B (I_B = 100 uA) from suma and sumb in steps of 0.5·I_B, holds z at vdd/2 and draws 20 uA from iom, as the bias block does. It prints the worst \|I_Z / (2(I_suma − I_sumb)) − 1\| over the 42 points with unequal sums as gain_err_pct, and the largest \|I_Z\| at equal sums as offset_ua. The limit, 0.2 %, is the output mirror's share of the gain budget in Atamul architecture, section Revision after the first cut.
+The leaf has a configuration of its own, signoff/atamul_outmirror.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/outmirror_gain.sp, draws sums of 0.5 to 3.5·I_B (I_B = 100 uA) from suma and sumb in steps of 0.5·I_B, holds z at vdd/2 and draws 20 uA from iom, as the bias block does. For every pair of unequal sums it takes the gain between that pair and the swapped pair, (I_Z(a, b) − I_Z(b, a)) / (4(a − b)), so that the offset and the common-mode part drop out, and prints the worst error of that gain from one as gain_err_pct and I_Z at equal sums of 2·I_B as offset_ua. The limit, 0.2 %, is the output mirror's share of the gain budget in Atamul architecture, section Revision after the first cut.
 
-The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at commit 44c021e, and the schematic column from ``signoff sim signoff/atamul_outmirror.toml outmirror_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_outmirror.toml atamul_outmirror`` writes the extracted netlist in seconds for a quick look.
+The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at commit 96a59cc, and the schematic column from ``signoff sim signoff/atamul_outmirror.toml outmirror_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_outmirror.toml atamul_outmirror`` writes the extracted netlist in seconds for a quick look.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at com
    * - drc
      - zero errors in the kit's KLayout deck and in Magic's full rules. Antenna and density rules are not run.
    * - lvs
-     - open, because the schematic still holds its nine estimated wire loads (cw_*), which lvs refuses. Apart from them the layout matches, with 34 devices and 19 nets.
+     - match, with 34 devices and 19 nets
    * - pex
      - 808.5 fF of wiring capacitance (capacitance only)
    * - area
@@ -119,19 +119,19 @@ The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at com
      - gain_err_pct, schematic
      - offset_ua, layout
    * - tt
-     - 0.431 %
-     - 0.424 %
+     - 0.94 %
+     - 0.95 %
      - 0.31 uA
    * - ss_cold
-     - 1.293 %
-     - 1.329 %
-     - 1.51 uA
+     - 1.00 %
+     - 1.01 %
+     - −0.19 uA
    * - ff_hot
-     - 1.372 %
-     - 1.350 %
-     - 1.19 uA
+     - 0.94 %
+     - 0.95 %
+     - 0.88 uA
 
-The row misses its limit at every corner, on the schematic as on the layout, and the layout moves the figure by 0.04 points at most. The worst point is always a difference of 0.5·I_B. Fitted to the corners of the grid, the gains of the sum A and sum B paths differ by 0.02 % at tt, 0.26 % at ss_cold and 0.10 % at ff_hot. At sums of 3.5·I_B that difference leaves up to 1.5 uA at z, which counts against the 100 uA of the smallest difference. The row stands on the pending list with these figures.
+The row misses its limit at every corner, on the schematic as on the layout. The worst pairs hold one sum at 3.5·I_B. With the sums held about 0.57 V under vdd, which the squarer pair needs, the sum pickups' cascodes xqpca and xqpcb leave saturation (review runs, headroom), and the copies no longer follow the pickups exactly at large sums. With the sums about 0.75 V under vdd the same bench reads 0.15, 0.13 and 0.22 %, but the product error at ss_cold then rises to 4.5 %. The row stands on the pending list with these figures.
 
 The wiring capacitance of the layout is larger than the schematic's estimated loads. The extracted figure is the whole capacitance of each net to every other net, the rails included.
 
@@ -157,7 +157,7 @@ The wiring capacitance of the layout is larger than the schematic's estimated lo
      - 5 fF
      - 99 fF, 25 fF, 20 fF
 
-The whole cell, signoff/atamul.toml, still simulates the schematic of the output mirror with its estimated loads, so none of its rows has been run with this layout. Mismatch has not been simulated on the layout. ``make layout-plot`` draws the figure above from the GDS.
+The whole cell, signoff/atamul.toml, simulates the output mirror from this layout. Mismatch has been simulated on the layout only in the whole cell's feedthrough rows. ``make layout-plot`` draws the figure above from the GDS.
 
 Layout of the squarer pair
 ==========================
@@ -242,9 +242,9 @@ The ports are labelled on metal3 at the top end of their trunks, in the order of
 Checks
 ------
 
-The leaf has a configuration of its own, signoff/atamul_squarers.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/squarers_gain.sp, sinks I_B/4 from isqa and from isqb by ideal sources (I_B = 100 uA) and sets the high range (rng at vdd, rngb at 0 V). Squarer A gets I_X + I_G into ina_p against ina_n and squarer B gets I_X − I_G into inb_p against inb_n, as ideal push-pull currents on a common part of 36 uA into both nodes of each pair, as the conveyors deliver it. I_G is k·I_B for k = 0.5, 1 and 2, I_X runs over ±200 uA in 25 uA steps, and points with \|I_X\| + \|I_G\| above 4·I_B are skipped (none at this I_B), as is I_X = 0. Voltage sources hold suma and sumb 0.57 V under vdd. The bench prints the worst \|2(I_suma − I_sumb)/(k·I_X) − 1\| as gain_err_pct, the secant gain 2Δ(I_suma − I_sumb)/(k·ΔI_X) between I_X = −100 and +100 uA at k = 1 as slope_gain, and 2(I_suma − I_sumb) at I_X = 0 and k = 1 as offset_ua. The limit, 0.8 %, is the squarer pair's share of the gain budget in Atamul architecture, section Revision after the first cut.
+The leaf has a configuration of its own, signoff/atamul_squarers.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/squarers_gain.sp, sinks I_B/4 from isqa and from isqb by ideal sources (I_B = 100 uA) and sets the high range (rng at vdd, rngb at 0 V). Squarer A gets I_X + I_G into ina_p against ina_n and squarer B gets I_X − I_G into inb_p against inb_n, as ideal push-pull currents on a common part of 36 uA into both nodes of each pair, as the conveyors deliver it. I_G is k·I_B for k = 0.5, 1 and 2, I_X runs over ±200 uA in 25 uA steps, and points with \|I_X\| + \|I_G\| above 4·I_B are skipped (none at this I_B), as is I_X = 0. Voltage sources hold suma and sumb 0.57 V under vdd. With D = 2(I_suma − I_sumb), the bench prints the worst \|(D(+I_X) − D(−I_X))/(2k·I_X) − 1\| over the amplitudes and the three k as gain_err_pct, the secant gain 2Δ(I_suma − I_sumb)/(k·ΔI_X) between I_X = −100 and +100 uA at k = 1 as slope_gain, and 2(I_suma − I_sumb) at I_X = 0 and k = 1 as offset_ua. The limit, 0.8 %, is the squarer pair's share of the gain budget in Atamul architecture, section Revision after the first cut.
 
-The figures below come from ``signoff run signoff/atamul_squarers.toml`` at commit 8457a1c, and the schematic column from ``signoff sim signoff/atamul_squarers.toml squarers_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_squarers.toml atamul_squarers`` writes the extracted netlist in seconds for a quick look.
+The figures below come from ``signoff run signoff/atamul_squarers.toml`` at commit 96a59cc, and the schematic column from ``signoff sim signoff/atamul_squarers.toml squarers_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_squarers.toml atamul_squarers`` writes the extracted netlist in seconds for a quick look.
 
 .. list-table::
    :header-rows: 1
@@ -271,22 +271,22 @@ The figures below come from ``signoff run signoff/atamul_squarers.toml`` at comm
      - slope_gain, layout
      - offset_ua, layout
    * - tt
-     - 13.34 %
-     - 13.16 %
+     - 6.20 %
+     - 6.07 %
      - 1.060
      - 1.91 uA
    * - ss_cold
-     - 18.84 %
-     - 18.64 %
+     - 9.40 %
+     - 9.24 %
      - 1.093
      - 2.35 uA
    * - ff_hot
-     - 8.14 %
-     - 8.30 %
+     - 2.85 %
+     - 2.78 %
      - 1.014
      - 1.82 uA
 
-The row misses its limit at every corner, on the schematic as on the layout, and the layout moves the figure by 0.2 points at most. Two known properties of the squarers make up the figure. The pair's gain is its γ, the secant gain above, which the ibo copy takes out in the cell. The squarers' linear term leaves an offset between the sums that follows I_G, which counts against the smallest product, so the worst point is always \|I_X\| = 25 uA. The row stands on the pending list with these figures.
+The row misses its limit at every corner, on the schematic as on the layout. The bench takes the gain at each \|I_X\| as the secant between −I_X and +I_X, so the offset between the sums that follows I_G, the squarers' linear term, stays out of it and is printed as offset_ua (at k = 1). What remains is the pair's γ, with I_B held at 100 uA at every corner, which the ibo copy takes out in the cell only at tt (note on the gain over the corners). The row stands on the pending list with these figures.
 
 The wiring capacitance of the layout is far above the schematic's estimated loads, which left the schematic when the leaf was drawn. The extracted figure is the whole capacitance of each net to every other net, the rails included. Of the 248 fF on ina_p, 59 fF lie to fa, across the 1 pF lead capacitor XLEADa, and 40 fF to ina_n.
 
