@@ -37,30 +37,36 @@ The leaves are xschem schematics under xschem/, typed out from the annotated sub
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/atamul.toml` in the CI run of commit 44ea043, whose circuits and benches are those of commit da15643. Every figure comes from the schematic, with junction areas and estimated wire loads, because no part of the cell is drawn yet. The feedthrough rows are mean and three sigma of 30 mismatch samples at tt.
+The table is spec/table.md of `signoff run signoff/atamul.toml` at commit 7e7a856. The circuits, benches and rows have not changed since, apart from the wording of the low-range feedthrough row. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), and the bias block and the conveyors from their schematics with junction areas and estimated wire loads; signoff calls such a run "on the schematic" because part of the cell is a schematic. The feedthrough rows are mean and three sigma of 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of I_Z, I_X a 1 MHz sine at 80% of full scale, I_G = I_B, high range | at most 2 | 1.8741 | % | ss_cold | 0.94693 | 1.8741 | met on the schematic |
-| THD of I_Z, stretch | at most 1 | 1.8741 | % | ss_cold | 0.94693 | 1.8741 | missed on the schematic (stretch) |
-| X-to-Z -3 dB current bandwidth, unity gain, high range | at least 50 | 57.667 | MHz | ss_cold | 57.667 | 60.768 | met on the schematic |
-| X-to-Z -3 dB current bandwidth, stretch | at least 150 | 57.667 | MHz | ss_cold | 57.667 | 60.768 | missed on the schematic (stretch) |
-| Y-to-X voltage gain over 0.1 V either side of mid-supply, I_X = 0 | at least 0.95, at most 1 | 0.95203 | V/V | ss_cold | 0.95203 | 0.96559 | met on the schematic |
-| I_Z feedthrough with I_G = 0 and I_X at full scale, % of full scale | at most 3 | 10.478 | % | tt, 3sigma of 30 samples | -2.5021 | 10.478 | missed on the schematic |
-| I_B in the high range over I_B in the low range | at least 3.88, at most 4.12 | 3.9512 |  | ss_cold | 3.9512 | 3.9521 | met on the schematic |
-| I_B error 5 us after a 10 us supply ramp ends, % of its final value | at most 1 | 0.0018753 | % | ss_cold | 9.235e-10 | 0.0018753 | met on the schematic |
-| quiescent supply current, high range | at most 2.7 | 2.458 | mA | tt | 2.458 | 2.458 | met on the schematic |
-| four-quadrant product error over the DC grid, both ranges, % of full scale, typical | at most 2 | 1.6454 | % | tt | 1.6454 | 1.6454 | met on the schematic |
-| four-quadrant product error over the DC grid, both ranges, % of full scale | at most 4 | 9.9637 | % | ff_hot | 1.6454 | 9.9637 | missed on the schematic |
-| I_Z overshoot for a 10% of full-scale step of I_X, unity gain | at most 10 | 6.3056 | % | ss_cold | 0.41462 | 6.3056 | met on the schematic |
+| THD of I_Z, I_X a 1 MHz sine at 80% of full scale, I_G = I_B, high range | at most 2 | 1.7906 | % | ss_cold | 1.0045 | 1.7906 | met on the schematic |
+| THD of I_Z, stretch | at most 1 | 1.7906 | % | ss_cold | 1.0045 | 1.7906 | missed on the schematic (stretch) |
+| X-to-Z -3 dB current bandwidth, unity gain, high range | at least 50 | 51.973 | MHz | ss_cold | 51.973 | 61.674 | met on the schematic |
+| X-to-Z -3 dB current bandwidth, stretch | at least 150 | 51.973 | MHz | ss_cold | 51.973 | 61.674 | missed on the schematic (stretch) |
+| Y-to-X voltage gain over 0.1 V either side of mid-supply, I_X = 0 | at least 0.95, at most 1 | 0.95254 | V/V | ss_cold | 0.95254 | 0.96561 | met on the schematic |
+| I_Z feedthrough with I_G = 0 and I_X at full scale, % of full scale | at most 3 | 10.655 | % | tt, 3sigma of 30 samples | -2.4775 | 10.655 | missed on the schematic |
+| I_B in the high range over I_B in the low range | at least 3.88, at most 4.12 | 4.0159 |  | ss_cold | 4.0157 | 4.0159 | met on the schematic |
+| I_B error 5 us after a 10 us supply ramp ends, % of its final value | at most 1 | 0.01059 | % | ff_hot | 2.4798e-09 | 0.01059 | met on the schematic |
+| quiescent supply current, high range | at most 2.7 | 2.4529 | mA | tt | 2.4529 | 2.4529 | met on the schematic |
+| four-quadrant product error over the DC grid, both ranges, % of full scale, typical | at most 2 | 1.717 | % | tt | 1.717 | 1.717 | met on the schematic |
+| four-quadrant product error over the DC grid, both ranges, % of full scale | at most 4 | 10.193 | % | ff_hot | 1.717 | 10.193 | missed on the schematic |
+| I_Z overshoot for a 10% of full-scale step of I_X, unity gain | at most 10 | 9.0098 | % | ss_cold | 2.4408 | 9.0098 | met on the schematic |
 | model I_Z against the transistors over the DC grid, % of full scale | at most 3 |  | % |  |  |  | not measured |
-| product error at I_G = ±2·I_B (k = ±2), both ranges, over the points with \|I_X\| + \|I_G\| at most 4·I_B; the specification's I_G range held to the product row's limit | at most 4 | 14.621 | % | ff_hot | 3.9052 | 14.621 | missed on the schematic |
-| I_Z feedthrough in the low range (full scale 50 uA), I_G = 0, mean plus three sigma of mismatch; the conveyor biases do not switch with range | at most 3 | 10.481 | % | tt, 3sigma of 30 samples | -2.5075 | 10.481 | missed on the schematic |
+| product error at I_G = ±2·I_B (k = ±2), both ranges, over the points with \|I_X\| + \|I_G\| at most 4·I_B; the specification's I_G range held to the product row's limit | at most 4 | 14.332 | % | ff_hot | 3.8432 | 14.332 | missed on the schematic |
+| I_Z feedthrough in the low range (full scale 50 uA), I_G = 0, mean plus three sigma of mismatch | at most 3 | 10.833 | % | tt, 3sigma of 30 samples | -2.782 | 10.833 | missed on the schematic |
+| G-to-Z feedthrough: change of I_Z as I_G goes to ±FS with I_X = 0, % of full scale, worse range; the X feedthrough row's limit, held at every corner without mismatch | at most 3 | 2.2015 | % | ff_hot | 1.2461 | 2.2015 | met on the schematic |
 | least vds - vdsat of the conveyor's output stage, follower, level diode, their bias devices and both pickups over y = vcm ± 0.2 V, conveyor alone; the y range of the pin table of Atamul architecture | at least 50 | -16.664 | mV | ss_cold | -16.664 | 12.507 | missed on the schematic |
 
-The row product_tt, the main function at typical, is met, and so is the product row at ss_cold. Feedthrough over mismatch, the product at ff_hot, the project's rows for k = ±2 and for the y range, and the model row are not. They stand on the pending list, so the verdict is SIGNOFF OPEN, which is not a sign-off.
+The main function at typical (product_tt) is met, and so are THD, bandwidth, voltage gain, the I_B ratio, start-up, supply current, stability and the project's G-to-Z feedthrough row at every corner. The product row at ff_hot, feedthrough over mismatch in both ranges, the project's rows for k = ±2 and for the y range, and the model row are not met. They stand on the pending list, signoff/pending, with their figures and the records of the attempts made, so the verdict is SIGNOFF OPEN, which is not a sign-off.
 
-The output mirror and the squarer pair are drawn, and doc/layout.rst describes their layouts and their own configurations, signoff/atamul_outmirror.toml and signoff/atamul_squarers.toml. The whole-cell configuration simulates both from their extracted layouts.
+The squarer pair and the output mirror are drawn; doc/layout.rst describes their layouts and their own configurations, signoff/atamul_squarers.toml and signoff/atamul_outmirror.toml, which pass DRC and LVS and each judge one row on the leaf alone.
+
+| Leaf | Area | From |
+|---|---|---|
+| atamul_squarers | 24226 um² | atamul_squarers.area_um2, `signoff run signoff/atamul_squarers.toml` at commit 96a59cc |
+| atamul_outmirror | 6117 um² | atamul_outmirror.area_um2, `signoff run signoff/atamul_outmirror.toml` at commit 96a59cc |
 
 The datasheet (doc/datasheet.rst) gives both ranges, the port matrix and the curves. The design review table, the review runs, the gain budget by block and the notes on design failures are under doc/.
 
