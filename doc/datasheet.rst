@@ -28,11 +28,11 @@ Pins
    * - x
      - analog in/out
      - V_X = V_Y
-     - low-impedance current port
+     - low-impedance current port, R_X 0.69 to 1.07 kOhm
    * - g
      - analog in
      - V_G = vcm
-     - low-impedance current input I_G
+     - low-impedance current input I_G, R_G 0.55 to 0.72 kOhm
    * - z
      - analog out
      - vcm ± 0.2 V, I_Z moves up to 1.6 % of full scale over it at ss_cold
@@ -74,6 +74,37 @@ Every port current is positive into the cell.
      - I_X·I_G/I_B = k·I_X, with I_G = k·I(ibo)
    * - I(ibo)
      - I_B/γ, the bias current divided by the squarers' gain simulated at tt
+
+Port impedances
+---------------
+
+From the port bench, benches/review/atamul_ports.sp, on the whole cell in the benches' fixture at I_X = 0, k = 1, high range, with the squarer pair and the output mirror extracted (``signoff sim signoff/atamul.toml review_ports --corner CORNER``, commit a9bd6c9; extracted). R_X and R_G are the real part of V over I at 10 Hz for a test current into x and g. R_Z is V(z) over the current into z, for a test voltage in series with the load. C_Y is the imaginary part of the Y input admittance at 1 MHz; the conveyor carries no estimated wire load on its y input, so the route to the pin is not in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R_X
+     - 868 Ohm
+     - 1073 Ohm
+     - 692 Ohm
+   * - R_G
+     - 637 Ohm
+     - 719 Ohm
+     - 548 Ohm
+   * - R_Z
+     - 229 kOhm
+     - 278 kOhm
+     - 136 kOhm
+   * - C_Y
+     - 2.5 fF
+     - 3.5 fF
+     - 2.2 fF
+
+R_G is lower than R_X because the G conveyor carries I_G = I(ibo) at k = 1. R_Z sets how far I_Z moves with the load's level; over vcm ± 0.2 V at ss_cold it moves by up to 1.6 % of full scale at full scale (review runs, section on z compliance).
 
 Ranges
 ------

@@ -136,8 +136,8 @@ The first cut of the whole cell was reviewed by reading its leaves, benches and 
    * - R16
      - R_X is about 1.1 kOhm at ss_cold, above the plan's 1 kOhm.
      - minor
-     - No change. The port bench reads R_X of 868 ohm (tt), 1073 ohm (ss_cold) and 692 ohm (ff_hot) at I_X = 0, so R_X stays above 1 kOhm at ss_cold. The datasheet does not carry the port impedances yet.
-     - port bench (make review-ports); pending row datasheet_ports
+     - No change. The port bench reads R_X of 868 ohm (tt), 1073 ohm (ss_cold) and 692 ohm (ff_hot) at I_X = 0, so R_X stays above 1 kOhm at ss_cold. The datasheet's pin table and its section on port impedances give R_X, R_G, R_Z and C_Y at each corner, from the same bench on the extracted core at commit a9bd6c9.
+     - port bench (make review-ports); datasheet, section Port impedances
    * - R17
      - No DC point of the whole cell converges without source stepping.
      - minor

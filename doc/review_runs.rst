@@ -366,7 +366,7 @@ Both miss the 1 %. The change is twice what R_Z at I_X = 0 predicts (0.72 % over
 Port impedances (R16)
 ---------------------
 
-``make review-ports`` runs benches/review/atamul_ports.sp on the whole cell in the benches' fixture at I_X = 0, k = 1, high range (``signoff sim signoff/atamul.toml review_ports --corner CORNER --schematic``, commit c733f83). R_X and R_G are the real part of V over I at 10 Hz for a test current into x and g. R_Z is read with a test voltage in series with the load, as V(z) over the current into z. C_Y is the imaginary part of the Y input admittance at 1 MHz, from the current through the 1 kOhm source resistor.
+``make review-ports`` runs benches/review/atamul_ports.sp on the whole cell in the benches' fixture at I_X = 0, k = 1, high range (``signoff sim signoff/atamul.toml review_ports --corner CORNER --schematic``, commit c733f83; the same bench without ``--schematic``, with the squarer pair and the output mirror extracted, read the same figures to the digits below at commit a9bd6c9). R_X and R_G are the real part of V over I at 10 Hz for a test current into x and g. R_Z is read with a test voltage in series with the load, as V(z) over the current into z. C_Y is the imaginary part of the Y input admittance at 1 MHz, from the current through the 1 kOhm source resistor.
 
 .. list-table::
    :header-rows: 1

@@ -38,3 +38,11 @@ Second round. The conveyor biases were switched with range, the squarer shunts s
      - 9.77 %, 9.96 %
 
 Quartering both conveyor biases gave the lowest figure, but left the G conveyor's top and bottom copies 2 % apart in gain between positive and negative I_G (conveyor alone, ic of 5 uA against 20 uA), and the product error at tt rose to 2.35 %, over the 2 % row. Halving keeps the copies within 0.15 % and the product at tt at 1.65 %. The shunt units were tried unswitched, which keeps their whole area in the low range (design review, D1 and R18); the run reads worse, though the scatter of 30 samples is about a quarter of σ, so the two are not told apart. The row stays unmet, at 9.0 % against 3 %, and the low range remains the binding case. The remaining terms are the ones the first round found: the shunt pair's mismatch at about 2.25·I_B and the conveyors' copy residues. Meeting the 0.75 % target at 1σ needs shunts of about 1600 um² per unit, whose pole at the follower's gate node falls to about 45 MHz (design review, D1).
+
+Attempts, in order, each with the figure it gave (mean plus three sigma of 30 samples at tt, both ranges):
+
+1. Squarer bias on pfet_01v8, cross-fed between A and B; loop units, shunts, conveyor pickups and copies of twice the area (commit 282596c): 15.0 % to 10.5 %.
+2. Conveyor biases switched with range, halved in the low range after the quartered variants of the table above (commit 3326d21): 9.77 % and 9.96 % with the shunts still fixed.
+3. Squarer shunts split into four range-switched units (commit 3326d21): 9.02 % (high) and 9.38 % (low) as schematics, and 10.65 % and 10.83 % with the squarer pair and the output mirror drawn and extracted (signoff run, commit 7e7a856).
+
+The row stays on the pending list with these records.
