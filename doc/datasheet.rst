@@ -136,7 +136,7 @@ Full scale is an absolute current at every corner. I_B follows the beta multipli
 Characteristics
 ---------------
 
-Figures from `signoff run signoff/atamul.toml` at commit 7e7a856. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), the bias block and the conveyors from their schematics with junction areas and estimated wire loads. Rows of the specification are marked with their limit, and a figure that misses its limit is in bold.
+Figures from `signoff run signoff/atamul.toml` at commit 7e7a856; the CI run at commit 7cfe6fc, with the same circuits and benches, printed the same table. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), the bias block and the conveyors from their schematics with junction areas and estimated wire loads. Rows of the specification are marked with their limit, and a figure that misses its limit is in bold.
 
 .. list-table::
    :header-rows: 1

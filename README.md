@@ -37,7 +37,7 @@ The leaves are xschem schematics under xschem/, typed out from the annotated sub
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/atamul.toml` at commit 7e7a856. The circuits, benches and rows have not changed since, apart from the wording of the low-range feedthrough row. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), and the bias block and the conveyors from their schematics with junction areas and estimated wire loads; signoff calls such a run "on the schematic" because part of the cell is a schematic. The feedthrough rows are mean and three sigma of 30 mismatch samples at tt.
+The table is spec/table.md of the CI run (`bash .ci/run` in a fresh clone) at commit 7cfe6fc, which took 813 s on 8 cores; `signoff run signoff/atamul.toml` at commit 7e7a856, with the same circuits and benches, printed the same table. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), and the bias block and the conveyors from their schematics with junction areas and estimated wire loads; signoff calls such a run "on the schematic" because part of the cell is a schematic. The feedthrough rows are mean and three sigma of 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
