@@ -58,7 +58,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # magic goes on after a failed command and exits 0, so a stale gds is removed first
 # and the log is searched for the messages of a failed step
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1

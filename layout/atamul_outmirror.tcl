@@ -5,31 +5,7 @@ set output build/layout
 set gap 0.5
 set rowpitch 6.6
 
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {level x y} {
-    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    sky130::via${level}_draw
-}
-
-# kit devices, one generated cell for each size; the generator leaves the box in
-# its new cell, so the top cell is loaded again
-proc device {model w l nf topc botc} {
-    set key [list $model $w $l $nf $topc $botc]
-    if {![info exists ::cells($key)]} {
-        set ::cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nf $nf guard 0 topc $topc botc $botc]
-        load $::top
-    }
-    return $::cells($key)
-}
+source [file join [file dirname [info script]] kit.tcl]
 
 # the generator centres the cell on its bounding box, so a device with one gate
 # contact sits off the centre of its diffusion
@@ -128,26 +104,6 @@ proc tap {net y} {
 proc trunkend {net} {
     lassign $::trunk($net) x width
     return [expr {$x + 0.25}]
-}
-
-# tap ring on local interconnect with a metal1 ring over it
-proc ring {kind x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    if {$kind eq "n"} {
-        sky130::guard_ring_draw nsc nsd
-    } else {
-        sky130::guard_ring_draw psc psd
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
-    }
-    rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
-    rect m1 [expr {$x1 - 0.145}] [expr {$y2 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-    rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
-    rect m1 [expr {$x2 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
 }
 
 # supply stack from a pair of metal2 straps up to metal4
@@ -254,12 +210,6 @@ proc strip {kind x1 y1 x2 y2} {
     rect $contact [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
     rect mcon [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
     rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-}
-
-proc capacitor {name x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $::mim child 0 0
-    identify $name
 }
 
 cellname create $top

@@ -10,31 +10,7 @@ foreach line [split [read $handle] \n] {
 }
 close $handle
 
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {level x y} {
-    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    sky130::via${level}_draw
-}
-
-# kit devices, one generated cell for each size; the generator leaves the box in
-# its new cell, so the top cell is loaded again
-proc device {model w l nf topc botc} {
-    set key [list $model $w $l $nf $topc $botc]
-    if {![info exists ::cells($key)]} {
-        set ::cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nf $nf guard 0 topc $topc botc $botc]
-        load $::top
-    }
-    return $::cells($key)
-}
+source [file join [file dirname [info script]] kit.tcl]
 
 # the generator centres the cell on its bounding box, so a device with gate
 # contacts on one side only sits off the centre of its diffusion
@@ -167,26 +143,6 @@ proc tie {name ringx} {
     rect m1 [expr {min($ringx, $x)}] [expr {$yp - 0.115}] [expr {max($ringx, $x)}] [expr {$yp + 0.115}]
 }
 
-# tap ring on local interconnect with a metal1 ring over it
-proc ring {kind x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    if {$kind eq "n"} {
-        sky130::guard_ring_draw nsc nsd
-    } else {
-        sky130::guard_ring_draw psc psd
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
-    }
-    rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
-    rect m1 [expr {$x1 - 0.145}] [expr {$y2 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-    rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
-    rect m1 [expr {$x2 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-}
-
 # horizontal tap strip, where a bare one has no metal and columns can cross it
 proc strip {kind x1 x2 y {bare 0}} {
     set type [expr {$kind eq "n" ? "nsd" : "psd"}]
@@ -207,12 +163,6 @@ proc tapline {kind x1 x2 y ytrack} {
     set x [expr {$x1 + 0.5}]
     rect m1 [expr {$x - 0.115}] [expr {$ytrack - 0.2}] [expr {$x + 0.115}] $y
     tap [expr {$kind eq "n" ? "vdd" : "vss"}] $x $ytrack
-}
-
-proc capacitor {name x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $::mim child 0 0
-    identify $name
 }
 
 cellname create $top

@@ -96,8 +96,8 @@ XMb3c isqb vcn qb3 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 $ own cascode
 XMb4 qb4 vns vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 $ unit, range switched
 XMb4c isqb vcn qb4 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 $ own cascode
 
-* the ibo units are trimmed to the inverse of the path gain simulated at tt, 0.96 of i_b/4 in the
-* low range and 0.96 in the high range, with the ibo ratio between ranges at 4.02. these trims
+* the ibo units are trimmed to the inverse of the path gain simulated at tt, 0.957 of i_b in the
+* low range and 0.961 in the high range, with the ibo ratio between ranges at 4.02. these trims
 * stand for the squarers' gamma at tt and do not follow it over the corners.
 * ibo sink
 XMo1 qo1 vb vss vss sky130_fd_pr__nfet_01v8 W=30.62 L=2 nf=4 $ unit, always on, sets the low range alone, 0.957 of 32

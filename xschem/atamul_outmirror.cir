@@ -4,7 +4,7 @@ XPI iom iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 $ pin diode, 20 uA,
 XP1 nb iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 $ copy of xpi into the nfet bias diode
 XN1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 $ nfet bias diode, 20 uA
 XNV vb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 $ copy of xn1 through xd
-XD vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1.5 nf=1 $ holds the sum nodes about 0.57 V under vdd through xmca, so the squarer cascodes stay saturated
+XD vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1.5 nf=1 $ holds the sum nodes about 0.57 V under vdd through xmca, so the squarer signal devices stay saturated with l at 0.49 V
 XP2 vcn iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 $ half of xpi, feeds the nfet cascode bias
 XK vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 $ long diode, keeps the mirror units 0.1 V out of triode at full scale, ss_cold
 XNE vcp nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 $ half of xn1, pulls the pfet cascode bias

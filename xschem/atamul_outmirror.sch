@@ -61,7 +61,7 @@ N 1460 -30 1460 -50 {lab=vdd}
 C {lab_pin.sym} 1460 -50 1 0 {name=l19 lab=vdd}
 N 1460 0 1480 0 {lab=vdd}
 C {lab_pin.sym} 1480 0 2 0 {name=l20 lab=vdd}
-T {holds the sum nodes about 0.57 V under vdd through xmca, so the squarer cascodes stay saturated} 1380 70 0 0 0.2 0.2 {layer=8}
+T {holds the sum nodes about 0.57 V under vdd through xmca, so the squarer signal devices stay saturated with l at 0.49 V} 1380 70 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=P2 model=pfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1 mult=1}
 N 1820 30 1820 50 {lab=vcn}
 C {lab_pin.sym} 1820 50 3 0 {name=l21 lab=vcn}
