@@ -1,7 +1,7 @@
 Layout of the output mirror
 ===========================
 
-The output mirror, atamul_outmirror, is drawn in Magic by layout/atamul_outmirror.tcl. The script places the kit's devices with Magic's sky130 device generators and wires them with explicit paths and vias. Both leaf scripts take their drawing primitives (paint, vias, kit devices, guard rings and the MIM instance) from layout/kit.tcl. ``make layout`` runs it and writes build/layout/atamul_outmirror.gds, which is not committed.
+The output mirror, atamul_outmirror, is drawn in Magic by layout/atamul_outmirror.tcl. The script places the kit's devices with Magic's sky130 device generators and wires them with explicit paths and vias. Both leaf scripts take their drawing primitives (paint, vias, kit devices, guard rings and the MIM instance) from layout/kit.tcl. ``make layout`` runs the script and writes build/layout/atamul_outmirror.gds, which is not committed.
 
 .. image:: atamul_outmirror_layout.png
 
