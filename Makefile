@@ -1,5 +1,5 @@
 LEAVES := atamul_bias atamul_conveyor atamul_squarers atamul_outmirror
-BENCHES := thd ac vgain feedthrough bias startup supply product step
+BENCHES := thd ac vgain feedthrough bias startup supply product step model
 BUDGET := budget_levels budget_bias budget_conveyor budget_squarers budget_outmirror budget_path
 BUDGET_CELL := budget_levels budget_path
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -9,7 +9,7 @@ LAYOUTS := atamul_outmirror atamul_squarers
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all typical netlists schematics layout layout-plot test measurement-tests signoff clean plots \
+.PHONY: all typical netlists schematics layout layout-plot test measurement-tests model-test model-records signoff clean plots \
 	review review-squarers review-headroom review-ysweep review-bias budget review-ports review-zsweep review-op \
 	crossings
 .DELETE_ON_ERROR:
@@ -58,6 +58,9 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # magic goes on after a failed command and exits 0, so a stale gds is removed first
 # and the log is searched for the messages of a failed step
+# the squarer pair's layout takes the nets of its units from the typed-out schematic
+build/layout/atamul_squarers.gds: xschem/atamul_squarers.cir
+
 build/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@mkdir -p build/layout
 	rm -f $@
@@ -88,12 +91,29 @@ typical: netlists
 measurement-tests:
 	tclsh tests/meas.test
 
+# the real-number model's own testbench, in Icarus; it stops with an error on the first failed check
+build/model/model_tb.vvp: model/atamul.sv tests/model_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ model/atamul.sv tests/model_tb.sv
+
+model-test: build/model/model_tb.vvp
+	@vvp -n build/model/model_tb.vvp > build/model/model_tb.log 2>&1; status=$$?; cat build/model/model_tb.log; \
+	  [ $$status -eq 0 ] && grep -q 'checks passed' build/model/model_tb.log
+
+# records too long for CI, on the model with the parameters of the model bench at tt, written to
+# doc/model_records.rst, failures too. signoff sim exits 1 when the row model is missed, and the
+# records are wanted then too; a run that leaves no parameters stops the records
+model-records: netlists layout
+	rm -rf build/model/bench.tt
+	-signoff sim signoff/atamul.toml model --corner tt --out build/model/bench.tt
+	tclsh model/records.tcl build/model/bench.tt/spec/model/tt doc/model_records.rst "make model-records" "$$(git describe --always --dirty --abbrev=7)"
+
 signoff: netlists schematics layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config; code=$$?; [ $$code -eq 0 ] || status=$$code; \
 	done; exit $$status
 
-test: measurement-tests signoff
+test: measurement-tests model-test signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # review runs, recorded in doc/review_runs.rst
@@ -161,11 +181,14 @@ crossings: netlists layout
 # datasheet plots, committed as doc/*.png
 # signoff sim exits 1 when a row is missed, and the plots are wanted then too; a run that
 # writes no record still stops the target, since gnuplot fails on the missing file
-plots: netlists
-	rm -rf build/signoff/atamul.sim.product build/signoff/atamul.sim.step
-	-signoff sim signoff/atamul.toml product --corner tt
-	-signoff sim signoff/atamul.toml step --corner tt
-	gnuplot -e "product='build/signoff/atamul.sim.product/spec/product/tt'; step='build/signoff/atamul.sim.step/spec/step/tt/step.dat'; out='doc'" doc/plots.gp
+plots: netlists layout
+	rm -rf build/plots
+	-signoff sim signoff/atamul.toml product --corner tt --out build/plots/product
+	-signoff sim signoff/atamul.toml step --corner tt --out build/plots/step
+	-signoff sim signoff/atamul.toml thd --corner tt --out build/plots/thd
+	-signoff sim signoff/atamul.toml model --corner tt --out build/plots/model
+	tclsh doc/thd_harmonics.tcl build/plots/thd/spec/thd/tt/thd.dat build/plots/thd_harmonics.dat
+	gnuplot -e "product='build/plots/product/spec/product/tt'; step='build/plots/step/spec/step/tt/step.dat'; harmonics='build/plots/thd_harmonics.dat'; ports='build/plots/model/spec/model/tt/ports'; out='doc'" doc/plots.gp
 
 clean:
 	rm -rf build

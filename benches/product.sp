@@ -17,28 +17,33 @@ set wr_singlescale
 set wr_vecnames
 * output only at whole microseconds, the ends of the levels
 option interp
-foreach k -2 -1 -0.5 0.5 1 2
-  alterparam rng = 1
-  alterparam st = 25u
-  alterparam kg = $k
-  reset
-  tran 1u 17u 1u 10n
-  let ix = i(vsx)
-  let ig = i(vsg)
-  let iz = i(vsz)
-  let ib = i(vsibo)
-  set name = "product_high_{$k}.dat"
-  wrdata $name ix ig iz ib
-  alterparam rng = 0
-  alterparam st = 6.25u
-  reset
-  tran 1u 17u 1u 10n
-  let ix = i(vsx)
-  let ig = i(vsg)
-  let iz = i(vsz)
-  let ib = i(vsibo)
-  set name = "product_low_{$k}.dat"
-  wrdata $name ix ig iz ib
+* both ranges, unless ngspice is called with -D ranges=1 (high) or -D ranges=0 (low)
+if $?ranges = 0
+  set ranges = ( 1 0 )
+end
+foreach rng $ranges
+  if $rng = 1
+    set range = high
+    set st = 25u
+  else
+    set range = low
+    set st = 6.25u
+  end
+  foreach k -2 -1 -0.5 0.5 1 2
+    alterparam rng = $rng
+    alterparam st = $st
+    alterparam kg = $k
+    reset
+    tran 1u 17u 1u 10n
+    let ix = i(vsx)
+    let ig = i(vsg)
+    let iz = i(vsz)
+    let ib = i(vsibo)
+    * z against vcm, which the load's x sets, for the model bench
+    let vz = v(z) - v(vcm)
+    set name = "product_{$range}_{$k}.dat"
+    wrdata $name ix ig iz ib vz
+  end
 end
 .endc
 .end

@@ -72,17 +72,57 @@ The datasheet (doc/datasheet.rst) gives both ranges, the port matrix and the cur
 
 ## Tools
 
-The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT, tclsh with tcllib, GNU make and `signoff`, the sign-off command installed on the machine. `signoff run` judges the project against the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which holds every row, part and planted fault that is not met or not built yet, with its reason. gnuplot draws the datasheet's plots (`make plots`), and Python with the klayout module ($PYTHON_EXE) the layout plots (`make layout-plot`), and neither is needed for anything else.
+The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT, Icarus Verilog (iverilog and vvp) for the model, tclsh with tcllib, GNU make and `signoff`, the sign-off command installed on the machine. `signoff run` judges the project against the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which holds every row, part and planted fault that is not met or not built yet, with its reason. gnuplot draws the datasheet's plots (`make plots`), and Python with the klayout module ($PYTHON_EXE) the layout plots (`make layout-plot`), and neither is needed for anything else.
+
+## Planted faults
+
+Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project, rebuilds and judges; the fault must turn a passing item into a failing one.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| startup_tied_off.patch | the bias block's start-up injector has its gate tied to vss | the start-up row (signoff/atamul.toml) |
+| squarer_b_bias.patch | squarer B's loop feeds have eight units where four were meant, in the schematic and the layout alike, so squarer B runs at 2·I_B | the row model: the model's parameters come from the block benches, but a pair of unequal squarers gives terms that its law cannot follow |
+| squarers_via.patch | a gate stub of the squarer pair's layout has no via | LVS (signoff/atamul_squarers.toml) |
+
+## Real-number model
+
+model/atamul.sv is a timed real-number SystemVerilog model of the port matrix for the array's chip simulations (Icarus Verilog, `iverilog -g2012`). It reads like its equations: I_Y = 0, V_X = V_Y + R_X·I_X, V_G = vcm + R_G·I_G, and I_Z = GAIN·I_X·I_G/I_B plus the offset and the squarers' higher terms, through one pole, with range and enable pins and I(ibo) as the reference that the array reads. Its parameters are never typed in: the model bench (model/bench.tcl, the command bench `model` of signoff/atamul.toml) simulates the block benches of the gain budget and a port bench at a corner, derives them, and writes them as atamul_params.svh in its run folder. It then runs the model over the product bench's grid and compares it with the whole cell simulated over the same grid; the row model holds the difference to 3 % of full scale at tt. tests/model_tb.sv checks the model's equations in `make test`, and `make model-records` writes doc/model_records.rst, the records too long for CI. The datasheet's section on the model gives the parameters at each corner.
 
 ## Use
 
     make          # netlists the leaves, simulates every bench at tt and prints the table
-    make test     # measurement tests, then signoff run on every configuration; what CI runs
+    make test     # measurement tests, the model's testbench, then signoff run on every configuration; what CI runs
+    make model-test      # the model's own testbench in Icarus
+    make model-records   # the model's long records, doc/model_records.rst, outside CI
     make review   # the review runs of doc/review_runs.rst, outside CI
     make budget   # the gain and offset budget by block, doc/gain_budget.rst, outside CI
     make crossings   # every block's shortest bench at the crossings of the specification's ranges, outside CI
-    make plots    # the datasheet's plots, from the tt runs of the product and step benches
+    make plots    # the datasheet's plots, from the tt runs of the product, step, thd and model benches
     make layout   # the drawn leaves, as build/layout/*.gds
     make layout-plot   # doc/*_layout.png from the GDS of the drawn leaves
 
 `bash .ci/run` installs the Debian packages that the build uses, sets an empty HOME and calls `make test`.
+
+### In a tile
+
+xschem/atamul.sym is the symbol of the whole cell, with the pins of the datasheet's pin table. Add the project's xschem/ folder to xschem's library path, place the symbol, and include the netlists in the tile's SPICE, for example in a code block of the tile's schematic:
+
+    # xschemrc of the tile
+    append XSCHEM_LIBRARY_PATH :/path/to/atamul/xschem
+
+    * code block of the tile's schematic
+    .include /path/to/atamul/netlist/atamul_bias.spice
+    .include /path/to/atamul/netlist/atamul_conveyor.spice
+    .include /path/to/atamul/netlist/atamul_squarers.spice
+    .include /path/to/atamul/netlist/atamul_outmirror.spice
+    .include /path/to/atamul/netlist/atamul.spice
+
+The symbol is netlisted as one line in the order of the subcircuit, `x1 vdd vss y x g z vcm ibo range en atamul`; it draws no schematic of its own, so xschem writes no empty .subckt for it. Return x and g through the previous tiles to vcm, load z with the next tile's x (or a node held near vcm, within the pin table's z range), hold ibo near vcm and program I_G as k·I(ibo). The leaf netlists are the schematics; the drawn squarer pair and output mirror are extracted by `signoff run`, which simulates them so.
+
+For a chip simulation, take atamul_params.svh from `signoff sim signoff/atamul.toml model --corner CORNER` and instantiate the model with it:
+
+    `include "atamul_params.svh"
+    atamul `ATAMUL_PARAMS x1 (.v_y(v_y), .i_y(i_y), .i_x(i_x), .v_x(v_x), .i_g(i_g), .v_g(v_g),
+                              .v_z(v_z), .i_z(i_z), .vcm(vcm), .i_ibo(i_ibo), .range(range), .en(en));
+
+Every current of the model is into its pin, every voltage against ground; an unknown range or en makes every output NaN.
