@@ -44,10 +44,10 @@ set ylabel "level against the fundamental (dB)"
 set xrange [0.5:9.5]
 set yrange [-90:5]
 set xtics 1
-set boxwidth 0.4
 set style fill solid 0.6
 unset key
-plot harmonics using 2:($4 + 90):(0.4) with boxes, '' using 2:4:(sprintf("%.1f", $4)) with labels offset 0,0.8 font ",8"
+plot harmonics using 2:4:($2 - 0.2):($2 + 0.2):(-90):4 with boxxyerror, \
+     '' using 2:4:(sprintf("%.1f", $4)) with labels offset 0,0.8 font ",8"
 set xtics autofreq
 unset yrange
 

@@ -82,7 +82,7 @@ proc linearity {} {
         }
     }
     foreach range {high low} {
-        foreach {class words limit row} {1 "|k| <= 1" 2.0 product_tt 2 "1 < |k| <= 2" 4.0 product_wide} {
+        foreach {class words limit row} {1 "\\|k\\| ≤ 1" 2.0 product_tt 2 "1 < \\|k\\| ≤ 2" 4.0 product_wide} {
             set status [expr {$worst($range,$class) <= $limit ? "within" : "beyond"}]
             lappend rows [list $range $words [format %.2f $worst($range,$class)] $where($range,$class) "$status $limit ($row)"]
         }

@@ -37,7 +37,7 @@ The leaves are xschem schematics under xschem/, typed out from the annotated sub
 
 ## Results
 
-The table is spec/table.md of the CI run (`bash .ci/run` in a fresh clone) at commit 7cfe6fc, which took 813 s on 8 cores; `signoff run signoff/atamul.toml` at commit 7e7a856, with the same circuits and benches, printed the same table. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), and the bias block and the conveyors from their schematics with junction areas and estimated wire loads; signoff calls such a run "on the schematic" because part of the cell is a schematic. The feedthrough rows are mean and three sigma of 30 mismatch samples at tt.
+The table is spec/table.md of `signoff run signoff/atamul.toml` at commit 67c162e, which took 798 s on 8 cores. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), and the bias block and the conveyors from their schematics with junction areas and estimated wire loads; signoff calls such a run "on the schematic" because part of the cell is a schematic. The feedthrough rows are mean and three sigma of 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,13 +53,13 @@ The table is spec/table.md of the CI run (`bash .ci/run` in a fresh clone) at co
 | four-quadrant product error over the DC grid, both ranges, % of full scale, typical | at most 2 | 1.717 | % | tt | 1.717 | 1.717 | met on the schematic |
 | four-quadrant product error over the DC grid, both ranges, % of full scale | at most 4 | 10.193 | % | ff_hot | 1.717 | 10.193 | missed on the schematic |
 | I_Z overshoot for a 10% of full-scale step of I_X, unity gain | at most 10 | 9.0098 | % | ss_cold | 2.4408 | 9.0098 | met on the schematic |
-| model I_Z against the transistors over the DC grid, % of full scale | at most 3 |  | % |  |  |  | not measured |
+| model I_Z against the transistors over the DC grid, % of full scale | at most 3 | 0.6485 | % | tt | 0.6485 | 0.6485 | met on the schematic |
 | product error at I_G = ±2·I_B (k = ±2), both ranges, over the points with \|I_X\| + \|I_G\| at most 4·I_B; the specification's I_G range held to the product row's limit | at most 4 | 14.332 | % | ff_hot | 3.8432 | 14.332 | missed on the schematic |
 | I_Z feedthrough in the low range (full scale 50 uA), I_G = 0, mean plus three sigma of mismatch | at most 3 | 10.833 | % | tt, 3sigma of 30 samples | -2.782 | 10.833 | missed on the schematic |
 | G-to-Z feedthrough: change of I_Z as I_G goes to ±FS with I_X = 0, % of full scale, worse range; the X feedthrough row's limit, held at every corner without mismatch | at most 3 | 2.2015 | % | ff_hot | 1.2461 | 2.2015 | met on the schematic |
 | least vds - vdsat of the conveyor's output stage, follower, level diode, their bias devices and both pickups over y = vcm ± 0.2 V, conveyor alone; the y range of the pin table of Atamul architecture | at least 50 | -16.664 | mV | ss_cold | -16.664 | 12.507 | missed on the schematic |
 
-The main function at typical (product_tt) is met, and so are THD, bandwidth, voltage gain, the I_B ratio, start-up, supply current, stability and the project's G-to-Z feedthrough row at every corner. The product row at ff_hot, feedthrough over mismatch in both ranges, the project's rows for k = ±2 and for the y range, and the model row are not met. They stand on the pending list, signoff/pending, with their figures and the records of the attempts made, so the verdict is SIGNOFF OPEN, which is not a sign-off.
+The main function at typical (product_tt) is met, and so are THD, bandwidth, voltage gain, the I_B ratio, start-up, supply current, stability, the model row (the real-number model within 0.65 % of full scale of the transistors at tt) and the project's G-to-Z feedthrough row at every corner. The product row at ff_hot, feedthrough over mismatch in both ranges, and the project's rows for k = ±2 and for the y range are not met. They stand on the pending list, signoff/pending, with their figures and the records of the attempts made, so the verdict is SIGNOFF OPEN, which is not a sign-off.
 
 The squarer pair and the output mirror are drawn; doc/layout.rst describes their layouts and their own configurations, signoff/atamul_squarers.toml and signoff/atamul_outmirror.toml, which pass DRC and LVS and each judge one row on the leaf alone.
 
@@ -68,7 +68,7 @@ The squarer pair and the output mirror are drawn; doc/layout.rst describes their
 | atamul_squarers | 24226 um² | atamul_squarers.area_um2, `signoff run signoff/atamul_squarers.toml` at commit 96a59cc |
 | atamul_outmirror | 6117 um² | atamul_outmirror.area_um2, `signoff run signoff/atamul_outmirror.toml` at commit 96a59cc |
 
-The datasheet (doc/datasheet.rst) gives both ranges, the port matrix and the curves. The design review table, the review runs, the gain budget by block and the notes on design failures are under doc/.
+The datasheet (doc/datasheet.rst) gives both ranges, the port matrix, the port impedances and bandwidths at each corner, every row at each corner with its margin, the model's parameters, the areas and the curves. The design review table, the review runs, the gain budget by block and the notes on design failures are under doc/.
 
 ## Tools
 
@@ -119,7 +119,7 @@ xschem/atamul.sym is the symbol of the whole cell, with the pins of the datashee
 
 The symbol is netlisted as one line in the order of the subcircuit, `x1 vdd vss y x g z vcm ibo range en atamul`; it draws no schematic of its own, so xschem writes no empty .subckt for it. Return x and g through the previous tiles to vcm, load z with the next tile's x (or a node held near vcm, within the pin table's z range), hold ibo near vcm and program I_G as k·I(ibo). The leaf netlists are the schematics; the drawn squarer pair and output mirror are extracted by `signoff run`, which simulates them so.
 
-For a chip simulation, take atamul_params.svh from `signoff sim signoff/atamul.toml model --corner CORNER` and instantiate the model with it:
+For a chip simulation, take atamul_params.svh from `signoff sim signoff/atamul.toml model --corner CORNER` (it lands in build/signoff/atamul.sim.model/spec/model/CORNER/) and instantiate the model with it:
 
     `include "atamul_params.svh"
     atamul `ATAMUL_PARAMS x1 (.v_y(v_y), .i_y(i_y), .i_x(i_x), .v_x(v_x), .i_g(i_g), .v_g(v_g),
