@@ -3,21 +3,21 @@ Model records
 
 .. Written by model/records.tcl, which ``make model-records`` runs; generated, not edited.
 
-Records too long for CI, run on the real-number model of the port matrix (model/atamul.sv), whose parameters the model bench derived at corner tt. The page was written by ``make model-records`` at commit 67c162e-dirty. Every figure here is a model figure.
+Records too long for CI, run on the real-number model of the port matrix (model/atamul.sv), whose parameters the model bench derived at corner tt. The page was written by ``make model-records`` at commit 9e225ee. Every figure here is a model figure.
 
 Linearity of the product
 ------------------------
 
 I_X over ±FS in steps of FS/50 and k = I_G/I(ibo) over −2 to 2 in steps of 0.1, in both ranges, with z held at vcm: 8262 points within \|I_X\| + \|I_G\| ≤ 4·I(ibo). The error is I_Z − I_X·I_G/I(ibo) in % of the range's full scale; the last column compares it with the limit of the product row at tt and of the project's row product_wide, which judge the transistors on a coarser grid. The squarer law of the model is fitted to the squarer bench's points, whose inputs reach 3.67·I_B; nearer 4·I_B it is extrapolated.
 
-===== ============ ===================== ======================== =========================
-Range k            Worst error (% of FS) Worst point              Against                  
-===== ============ ===================== ======================== =========================
-high  |k| <= 1     1.59                  I_X = 112.0 uA, k = 1.0  within 2.0 (product_tt)  
-high  1 < |k| <= 2 7.34                  I_X = 192.0 uA, k = -2.0 beyond 4.0 (product_wide)
-low   |k| <= 1     1.74                  I_X = 24.0 uA, k = 1.0   within 2.0 (product_tt)  
-low   1 < |k| <= 2 8.78                  I_X = 50.0 uA, k = -1.9  beyond 4.0 (product_wide)
-===== ============ ===================== ======================== =========================
+===== ============= ===================== ======================== =========================
+Range k             Worst error (% of FS) Worst point              Against                  
+===== ============= ===================== ======================== =========================
+high  \|k\| ≤ 1     1.59                  I_X = 112.0 uA, k = 1.0  within 2.0 (product_tt)  
+high  1 < \|k\| ≤ 2 7.34                  I_X = 192.0 uA, k = -2.0 beyond 4.0 (product_wide)
+low   \|k\| ≤ 1     1.74                  I_X = 24.0 uA, k = 1.0   within 2.0 (product_tt)  
+low   1 < \|k\| ≤ 2 8.78                  I_X = 50.0 uA, k = -1.9  beyond 4.0 (product_wide)
+===== ============= ===================== ======================== =========================
 
 Spectrum of a four-quadrant product of two sines
 ------------------------------------------------
