@@ -137,7 +137,7 @@ review-bias: netlists
 
 # gain and offset budget by block, doc/gain_budget.rst, outside CI
 # each run has its own folder, because signoff sim empties the folder that it writes.
-# the whole-cell benches see the drawn output mirror extracted, as the cell is signed off, and the
+# the whole-cell benches see the drawn squarer pair and output mirror extracted, as the cell is signed off, and the
 # block benches see every leaf as schematic
 budget: netlists layout
 	@rm -rf build/budget

@@ -45,7 +45,7 @@ Each block bench holds one leaf and an atamul_bias instance, so that the corner 
      - Stimulus
      - Analysis
    * - budget_levels
-     - whole cell in the fixture, output mirror extracted
+     - whole cell in the fixture, squarer pair and output mirror extracted
      - I_X at 0, ±FS and ±FS/2, k = 0
      - transient staircase
    * - budget_bias
@@ -65,7 +65,7 @@ Each block bench holds one leaf and an atamul_bias instance, so that the corner 
      - I_X over ±FS at k = 0.5, 1 and 2, z moved ±50 mV
      - transient staircase
    * - budget_path
-     - whole cell in the fixture, output mirror extracted
+     - whole cell in the fixture, squarer pair and output mirror extracted
      - I_X over ±FS at k = 0.5, 1 and 2, I_X = 0 at k = 0, ±1 and ±2
      - transient staircase
 
@@ -73,7 +73,7 @@ A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken 
 
 With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench keeps the Newton iteration limit raised to 500 for its operating point, which needs about 200 iterations. It ran as DC sweeps until most of their points fell back to gmin or source stepping and the bench took 315 s at tt; as a staircase it takes 20 s and prints the same figures to four digits, and it also gives the secant at ±0.875·FS that the real-number model's squarer law needs (the note on the model's squarer law). The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
 
-The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run. The model bench, a command bench that the row model names, simulates four of them itself (bias, conveyor, squarers and output mirror) at tt in every CI run, with the squarer pair and the output mirror extracted, and derives the real-number model's parameters from their figures (datasheet, section on the model). They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot and writes the tables of the present budget with benches/budget/table.tcl. The block benches run with ``--schematic``. budget_levels and budget_path simulate the whole cell as it is signed off, with the drawn output mirror extracted from its layout, so ``make budget`` builds the layout first. It took 10 min on one core at a time.
+The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run. The model bench, a command bench that the row model names, simulates four of them itself (bias, conveyor, squarers and output mirror) at tt in every CI run, with the squarer pair and the output mirror extracted, and derives the real-number model's parameters from their figures (datasheet, section on the model). They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot and writes the tables of the present budget with benches/budget/table.tcl. The block benches run with ``--schematic``. budget_levels and budget_path simulate the whole cell as it is signed off, with the drawn squarer pair and output mirror extracted from their layouts, so ``make budget`` builds the layouts first. It took 14 min on one core at a time at commit d5b4dae.
 
 Present budget
 --------------
@@ -82,7 +82,7 @@ All figures of this section come from one ``make budget`` at the commit that the
 
 .. The tables below are written by benches/budget/table.tcl, which make budget runs.
 
-They were made by ``make budget`` at commit 341ac06. The block benches ran on the schematics, and budget_levels and budget_path on the whole cell with the output mirror extracted from its layout. The schematics carry junction areas, and all but the output mirror's carry estimated wire loads, which no figure here depends on because every level is read settled. Every gain is 1 when ideal.
+They were made by ``make budget`` at commit d5b4dae-dirty. The block benches ran on the schematics, and budget_levels and budget_path on the whole cell with the output mirror extracted from its layout. The schematics carry junction areas, and all but the output mirror's carry estimated wire loads, which no figure here depends on because every level is read settled. Every gain is 1 when ideal.
 
 Levels
 ~~~~~~
@@ -91,11 +91,11 @@ Levels
 Corner  Range l (V) s (Ohm) sums under vdd (V) sum at rest over 2·I_B isqa, isqb (V) icx, icg (V) iom (V) q (uA) standing (uA) copy at FS/2 less fit (uA)
 ======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== ============= ==========================
 tt      high  0.493 436     0.570              0.9922                 0.563          0.703        0.926   30.0   5.9           -0.241
-tt      low   0.494 1742    0.565              0.9936                 0.686          0.747        0.926   16.0   3.0           -0.072
-ss_cold high  0.419 462     0.488              0.9878                 0.360          0.483        0.679   22.1   4.8           -0.138
-ss_cold low   0.419 1843    0.483              0.9889                 0.468          0.523        0.679   11.7   2.5           -0.086
-ff_hot  high  0.593 423     0.711              0.9876                 0.787          0.960        1.163   45.0   7.2           -0.324
-ff_hot  low   0.606 1694    0.702              0.9887                 0.941          1.014        1.163   24.1   3.8           -0.036
+tt      low   0.494 1738    0.565              0.9936                 0.686          0.747        0.926   16.0   3.0           -0.072
+ss_cold high  0.419 461     0.488              0.9878                 0.360          0.483        0.679   22.1   4.8           -0.138
+ss_cold low   0.419 1839    0.483              0.9889                 0.468          0.523        0.679   11.7   2.5           -0.086
+ff_hot  high  0.592 422     0.711              0.9876                 0.787          0.960        1.163   45.0   7.2           -0.324
+ff_hot  low   0.606 1690    0.702              0.9887                 0.941          1.014        1.163   24.1   3.8           -0.036
 ======= ===== ===== ======= ================== ====================== ============== ============ ======= ====== ============= ==========================
 
 Bias
@@ -160,7 +160,7 @@ Squarer offsets
 ======= ===== ====================== =========== ======================= ========= ========== =========
 Corner  Range sum at rest over 2·I_B offset (uA) linear term, k = 1 (uA) (% of FS) k = 2 (uA) (% of FS)
 ======= ===== ====================== =========== ======================= ========= ========== =========
-tt      high  0.9922                 0.000       1.835                   0.92      2.635      1.32
+tt      high  0.9922                 0.000       1.835                   0.92      2.636      1.32
 tt      low   0.9936                 0.000       0.443                   0.89      0.618      1.24
 ss_cold high  0.9878                 0.000       1.424                   0.71      1.961      0.98
 ss_cold low   0.9889                 0.000       0.339                   0.68      0.449      0.90
@@ -174,7 +174,7 @@ Output mirror
 ======= ===== ==================== =================== =========== ========= ======== ===================== ===========
 Corner  Range slope at FS/2, k = 1 secant at FS, k = 1 offset (uA) (% of FS) g_z (uS) next tile's R_X (Ohm) load factor
 ======= ===== ==================== =================== =========== ========= ======== ===================== ===========
-tt      high  1.0070               1.0074              0.305       0.152     4.08     707                   0.9971
+tt      high  1.0070               1.0074              0.305       0.152     4.08     706                   0.9971
 tt      low   1.0052               1.0052              0.188       0.375     1.02     839                   0.9991
 ss_cold high  1.0070               1.0079              -0.059      -0.030    3.32     686                   0.9977
 ss_cold low   1.0043               1.0043              0.062       0.125     0.82     847                   0.9993
@@ -188,24 +188,24 @@ Path gain at mid-scale
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
-tt      high  0.5 0.9609     0.9992 0.9977 1.0579 1.0068 0.9971 1.0172  1.0161 -0.11
-tt      high  1   0.9609     0.9992 0.9983 1.0507 1.0070 0.9971 1.0112  1.0106 -0.06
-tt      high  2   0.9609     0.9992 0.9989 1.0142 1.0081 0.9971 0.9777  0.9771 -0.06
-tt      low   0.5 0.9568     0.9999 1.0074 1.0524 1.0052 0.9991 1.0188  1.0186 -0.01
-tt      low   1   0.9568     0.9999 1.0037 1.0460 1.0052 0.9991 1.0088  1.0089 +0.00
-tt      low   2   0.9568     0.9999 1.0027 1.0111 1.0052 0.9991 0.9742  0.9743 +0.01
-ss_cold high  0.5 0.9678     0.9993 0.9988 1.0804 1.0067 0.9977 1.0483  1.0471 -0.11
-ss_cold high  1   0.9678     0.9993 0.9988 1.0629 1.0070 0.9977 1.0316  1.0311 -0.05
-ss_cold high  2   0.9678     0.9993 0.9991 0.9999 1.0087 0.9977 0.9724  0.9717 -0.07
-ss_cold low   0.5 0.9636     1.0002 1.0105 1.0764 1.0043 0.9993 1.0520  1.0521 +0.01
-ss_cold low   1   0.9636     1.0002 1.0051 1.0597 1.0043 0.9993 1.0302  1.0305 +0.03
-ss_cold low   2   0.9636     1.0002 1.0034 0.9983 1.0043 0.9993 0.9689  0.9692 +0.03
-ff_hot  high  0.5 0.9561     0.9986 0.9950 0.9707 1.0057 0.9947 0.9225  0.9209 -0.17
-ff_hot  high  1   0.9561     0.9986 0.9967 0.9809 1.0059 0.9947 0.9340  0.9329 -0.12
-ff_hot  high  2   0.9561     0.9986 0.9974 1.0014 1.0068 0.9947 0.9550  0.9535 -0.16
-ff_hot  low   0.5 0.9522     0.9992 1.0005 0.9648 1.0031 0.9986 0.9199  0.9195 -0.04
-ff_hot  low   1   0.9522     0.9992 1.0000 0.9753 1.0031 0.9986 0.9294  0.9291 -0.03
-ff_hot  low   2   0.9522     0.9992 1.0002 0.9966 1.0032 0.9986 0.9500  0.9498 -0.02
+tt      high  0.5 0.9609     0.9992 0.9977 1.0579 1.0068 0.9971 1.0172  1.0170 -0.02
+tt      high  1   0.9609     0.9992 0.9983 1.0507 1.0070 0.9971 1.0112  1.0114 +0.02
+tt      high  2   0.9609     0.9992 0.9989 1.0142 1.0081 0.9971 0.9777  0.9775 -0.02
+tt      low   0.5 0.9568     0.9999 1.0074 1.0524 1.0052 0.9991 1.0188  1.0196 +0.08
+tt      low   1   0.9568     0.9999 1.0037 1.0460 1.0052 0.9991 1.0088  1.0096 +0.08
+tt      low   2   0.9568     0.9999 1.0027 1.0111 1.0052 0.9991 0.9742  0.9747 +0.05
+ss_cold high  0.5 0.9678     0.9993 0.9988 1.0804 1.0067 0.9977 1.0483  1.0476 -0.07
+ss_cold high  1   0.9678     0.9993 0.9988 1.0629 1.0070 0.9977 1.0316  1.0315 -0.01
+ss_cold high  2   0.9678     0.9993 0.9991 0.9999 1.0087 0.9977 0.9724  0.9719 -0.05
+ss_cold low   0.5 0.9636     1.0002 1.0105 1.0764 1.0043 0.9993 1.0520  1.0525 +0.05
+ss_cold low   1   0.9636     1.0002 1.0051 1.0597 1.0043 0.9993 1.0302  1.0308 +0.06
+ss_cold low   2   0.9636     1.0002 1.0034 0.9983 1.0043 0.9993 0.9689  0.9694 +0.05
+ff_hot  high  0.5 0.9561     0.9986 0.9950 0.9707 1.0057 0.9947 0.9225  0.9223 -0.02
+ff_hot  high  1   0.9561     0.9986 0.9967 0.9809 1.0059 0.9947 0.9340  0.9341 +0.01
+ff_hot  high  2   0.9561     0.9986 0.9974 1.0014 1.0068 0.9947 0.9550  0.9540 -0.11
+ff_hot  low   0.5 0.9522     0.9992 1.0005 0.9648 1.0031 0.9986 0.9199  0.9209 +0.11
+ff_hot  low   1   0.9522     0.9992 1.0000 0.9753 1.0031 0.9986 0.9294  0.9303 +0.09
+ff_hot  low   2   0.9522     0.9992 1.0002 0.9966 1.0032 0.9986 0.9500  0.9503 +0.04
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 
 Path gain at full scale
@@ -214,20 +214,20 @@ Path gain at full scale
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 Corner  Range k   I(ibo)/I_B X      G      γ      mirror load   product path   path over product − 1 (%)
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
-tt      high  0.5 0.9609     0.9990 0.9977 1.0486 1.0071 0.9971 1.0085  1.0072 -0.13
-tt      high  1   0.9609     0.9990 0.9983 1.0390 1.0074 0.9971 1.0001  0.9992 -0.09
-tt      low   0.5 0.9568     1.0000 1.0074 1.0432 1.0052 0.9991 1.0099  1.0097 -0.01
-tt      low   1   0.9568     1.0000 1.0037 1.0342 1.0052 0.9991 0.9976  0.9976 +0.00
-ss_cold high  0.5 0.9678     0.9990 0.9988 1.0457 1.0074 0.9977 1.0151  1.0136 -0.15
-ss_cold high  1   0.9678     0.9990 0.9988 1.0300 1.0079 0.9977 1.0003  0.9991 -0.12
-ss_cold low   0.5 0.9636     1.0003 1.0105 1.0418 1.0043 0.9993 1.0183  1.0183 +0.00
-ss_cold low   1   0.9636     1.0003 1.0051 1.0267 1.0043 0.9993 0.9983  0.9984 +0.01
-ff_hot  high  0.5 0.9561     0.9985 0.9950 0.9788 1.0058 0.9947 0.9302  0.9285 -0.18
-ff_hot  high  1   0.9561     0.9985 0.9967 0.9863 1.0060 0.9947 0.9391  0.9377 -0.15
-ff_hot  high  2   0.9561     0.9985 0.9974 0.9968 1.0071 0.9947 0.9509  0.9485 -0.25
-ff_hot  low   0.5 0.9522     0.9993 1.0005 0.9727 1.0031 0.9986 0.9275  0.9271 -0.04
-ff_hot  low   1   0.9522     0.9993 1.0000 0.9806 1.0031 0.9986 0.9345  0.9343 -0.03
-ff_hot  low   2   0.9522     0.9993 1.0002 0.9922 1.0032 0.9986 0.9459  0.9457 -0.02
+tt      high  0.5 0.9609     0.9990 0.9977 1.0486 1.0071 0.9971 1.0085  1.0079 -0.06
+tt      high  1   0.9609     0.9990 0.9983 1.0390 1.0074 0.9971 1.0001  0.9999 -0.03
+tt      low   0.5 0.9568     1.0000 1.0074 1.0432 1.0052 0.9991 1.0099  1.0105 +0.06
+tt      low   1   0.9568     1.0000 1.0037 1.0342 1.0052 0.9991 0.9976  0.9982 +0.06
+ss_cold high  0.5 0.9678     0.9990 0.9988 1.0457 1.0074 0.9977 1.0151  1.0139 -0.12
+ss_cold high  1   0.9678     0.9990 0.9988 1.0300 1.0079 0.9977 1.0003  0.9994 -0.08
+ss_cold low   0.5 0.9636     1.0003 1.0105 1.0418 1.0043 0.9993 1.0183  1.0186 +0.03
+ss_cold low   1   0.9636     1.0003 1.0051 1.0267 1.0043 0.9993 0.9983  0.9987 +0.04
+ff_hot  high  0.5 0.9561     0.9985 0.9950 0.9788 1.0058 0.9947 0.9302  0.9297 -0.05
+ff_hot  high  1   0.9561     0.9985 0.9967 0.9863 1.0060 0.9947 0.9391  0.9388 -0.04
+ff_hot  high  2   0.9561     0.9985 0.9974 0.9968 1.0071 0.9947 0.9509  0.9490 -0.20
+ff_hot  low   0.5 0.9522     0.9993 1.0005 0.9727 1.0031 0.9986 0.9275  0.9284 +0.09
+ff_hot  low   1   0.9522     0.9993 1.0000 0.9806 1.0031 0.9986 0.9345  0.9353 +0.08
+ff_hot  low   2   0.9522     0.9993 1.0002 0.9922 1.0032 0.9986 0.9459  0.9462 +0.03
 ======= ===== === ========== ====== ====== ====== ====== ====== ======= ====== =========================
 
 Offsets at I_X = 0
@@ -236,12 +236,12 @@ Offsets at I_X = 0
 ======= ===== ============== =============================== ================== ================ ================== ================
 Corner  Range X residue (uA) squarer linear term, k = 1 (uA) blocks, k = 1 (uA) path, k = 1 (uA) mirror offset (uA) path, k = 0 (uA)
 ======= ===== ============== =============================== ================== ================ ================== ================
-tt      high  0.033          1.835                           1.815              1.806            0.305              0.307
+tt      high  0.033          1.835                           1.815              1.803            0.305              0.307
 tt      low   -0.098         0.443                           0.543              0.542            0.188              0.190
-ss_cold high  -0.026         1.424                           1.460              1.454            -0.059             -0.047
-ss_cold low   -0.108         0.339                           0.449              0.456            0.062              0.068
-ff_hot  high  0.206          3.127                           2.938              2.934            1.290              1.272
-ff_hot  low   -0.029         0.753                           0.784              0.780            1.487              1.507
+ss_cold high  -0.026         1.424                           1.460              1.452            -0.059             -0.047
+ss_cold low   -0.108         0.339                           0.449              0.455            0.062              0.068
+ff_hot  high  0.206          3.127                           2.938              2.928            1.290              1.272
+ff_hot  low   -0.029         0.753                           0.784              0.779            1.487              1.507
 ======= ===== ============== =============================== ================== ================ ================== ================
 
 .. End of the tables written by benches/budget/table.tcl.

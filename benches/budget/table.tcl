@@ -107,7 +107,7 @@ proc load {corner range} {
 
 line $marker
 line
-line "They were made by ``$command`` at commit $commit. The block benches ran on the schematics, and budget_levels and budget_path on the whole cell with the output mirror extracted from its layout. The schematics carry junction areas, and all but the output mirror's carry estimated wire loads, which no figure here depends on because every level is read settled. Every gain is 1 when ideal."
+line "They were made by ``$command`` at commit $commit. The block benches ran on the schematics, and budget_levels and budget_path on the whole cell with the squarer pair and the output mirror extracted from their layouts. The schematics carry junction areas, and those of the bias block and the conveyors estimated wire loads, which no figure here depends on because every level is read settled. Every gain is 1 when ideal."
 line
 
 set rows {}
