@@ -82,7 +82,7 @@ All figures of this section come from one ``make budget`` at the commit that the
 
 .. The tables below are written by benches/budget/table.tcl, which make budget runs.
 
-They were made by ``make budget`` at commit d5b4dae-dirty. The block benches ran on the schematics, and budget_levels and budget_path on the whole cell with the output mirror extracted from its layout. The schematics carry junction areas, and all but the output mirror's carry estimated wire loads, which no figure here depends on because every level is read settled. Every gain is 1 when ideal.
+They were made by ``make budget`` at commit d5b4dae. The block benches ran on the schematics, and budget_levels and budget_path on the whole cell with the squarer pair and the output mirror extracted from their layouts. The schematics carry junction areas, and those of the bias block and the conveyors estimated wire loads, which no figure here depends on because every level is read settled. Every gain is 1 when ideal.
 
 Levels
 ~~~~~~
@@ -294,8 +294,8 @@ Atamul architecture, section Revision after the first cut, holds the path gain w
      - ±1.5
      - −5.52
      - −8.11
-     - −6.71
-     - −7.09
+     - −6.59
+     - −6.97
 
 The squarer pair still sets the spread. At k = 1, γ is 1.051, 1.063 and 0.981 at tt, ss_cold and ff_hot in the high range and 1.046, 1.060 and 0.975 in the low range, about five times its share. The range-switched shunts brought the two ranges together, since γ now differs between them by 0.3 to 0.6 % at each corner against 2.2 to 3.6 % in the first cut. γ still moves with k within a corner, from 1.080 at k = 0.5 to 1.000 at k = 2 at ss_cold in the high range.
 
@@ -305,15 +305,15 @@ The X copies give 0.9985 to 1.0003. The G copies now differ between the ranges. 
 
 The output mirror gives 1.003 to 1.007 at k = 1 and up to 1.009 at k = 2, outside its ±0.2 % at every corner. The first cut's mirror, with the trim of XNFA and the sums 0.75 V under vdd, gave 0.999 to 1.001. The next tile's X resistance still costs 0.07 to 0.53 % through the mirror's output conductance, a term that the budget does not have.
 
-At mid-scale and k = 1 the path reads +1.06 % (high) and +0.89 % (low) at tt, inside ±1.5 %, +3.11 and +3.05 % at ss_cold and −6.71 and −7.09 % at ff_hot. At ff_hot in the high range γ gives −1.9 %, I(ibo)/I_B −4.4 %, the copies −0.5 %, the mirror +0.6 % and the load −0.5 %. Against the first cut, ff_hot lost 1.2 % in the high range and gained 1.0 % in the low range. The secant at full scale and k = 1 lies within 0.25 % of 1 at tt and ss_cold in both ranges and reads −6.2 and −6.6 % at ff_hot. The product of the blocks matches the path within 0.25 % at every corner, range and k.
+At mid-scale and k = 1 the path reads +1.14 % (high) and +0.96 % (low) at tt, inside ±1.5 %, +3.15 and +3.08 % at ss_cold and −6.59 and −6.97 % at ff_hot. At ff_hot in the high range γ gives −1.9 %, I(ibo)/I_B −4.4 %, the copies −0.5 %, the mirror +0.6 % and the load −0.5 %. Against the first cut, ff_hot lost 1.1 % in the high range and gained 1.1 % in the low range. The secant at full scale and k = 1 lies within 0.25 % of 1 at tt and ss_cold in both ranges and reads −6.1 and −6.5 % at ff_hot. The product of the blocks matches the path within 0.25 % at every corner, range and k.
 
-With I_X = 0 and k = 1 the path gives 1.81, 1.45 and 2.93 uA at tt, ss_cold and ff_hot in the high range (0.90, 0.73 and 1.47 % of FS), and 0.54, 0.46 and 0.78 uA in the low range (1.08, 0.91 and 1.56 %). Most of it is the squarers' linear term, 1.84, 1.42 and 3.13 uA in the high range, against 1.78, 1.34 and 3.55 uA in the first cut. The X copies' residue δ_X subtracts k·δ_X. It is 0.033, −0.026 and 0.206 uA in the high range and −0.098, −0.108 and −0.029 uA in the low range, where it is now negative at every corner and adds to the linear term. The linear term less δ_X, through the mirror, gives the path within 0.01 uA.
+With I_X = 0 and k = 1 the path gives 1.80, 1.45 and 2.93 uA at tt, ss_cold and ff_hot in the high range (0.90, 0.73 and 1.46 % of FS), and 0.54, 0.46 and 0.78 uA in the low range (1.08, 0.91 and 1.56 %). Most of it is the squarers' linear term, 1.84, 1.42 and 3.13 uA in the high range, against 1.78, 1.34 and 3.55 uA in the first cut. The X copies' residue δ_X subtracts k·δ_X. It is 0.033, −0.026 and 0.206 uA in the high range and −0.098, −0.108 and −0.029 uA in the low range, where it is now negative at every corner and adds to the linear term. The linear term less δ_X, through the mirror, gives the path within 0.01 uA.
 
 The static offset (k = 0) is the mirror's. It reads 0.31, −0.05 and 1.27 uA in the high range (0.15, −0.02 and 0.64 % of FS) and 0.19, 0.07 and 1.51 uA in the low range (0.38, 0.14 and 3.01 %). Without the trim of XNFA the offset at tt in the high range is 0.31 uA against 0.08 uA in the first cut, and at ff_hot the low range's static offset alone reaches 3 % of its full scale. The revision budgets offsets only as mismatch at 1σ. These nominal figures come on top of it, and no mismatch sample was run here.
 
 The block benches drive their leaves at the levels of the Levels table, which the decks hold. The held squarer node l sits at 0.49 V at tt (0.40 V in the first cut), and the sums 0.57 V under vdd (0.75 V). The copies' common part in the low range is about half that of the high range (q of 16.0 against 30.0 uA at tt), following the conveyor biases, so the first cut's single fit from the high range no longer holds there. The fit in each range is exact at I_X = 0 and ±FS, and at ±FS/2 the cell's common part lies 0.04 to 0.32 uA under it, less than 0.5 % of the common part there. In the high range q and the standing current moved by 0.7 uA at most from the first cut.
 
-The output mirror is the only drawn leaf, so the tables mix its schematic (budget_outmirror) with its extracted layout (budget_levels, budget_path). As a check, budget_path was also run with ``--schematic`` and budget_outmirror without it, by ``signoff sim signoff/atamul.toml BENCH --corner CORNER`` at commit 341ac06 at the three corners. The gains agree with the tables within 0.0002 and the offsets within 0.03 uA.
+The squarer pair and the output mirror are drawn, so the tables mix their schematics (the block benches) with their extracted layouts (budget_levels, budget_path). At commit 341ac06, when only the output mirror was drawn, budget_path was also run with ``--schematic`` and budget_outmirror without it, by ``signoff sim signoff/atamul.toml BENCH --corner CORNER`` at the three corners; the gains agreed with that commit's tables within 0.0002 and the offsets within 0.03 uA. Against the tables of commit 341ac06, whose whole-cell benches held the squarer pair as a schematic, the path gains here differ by 0.0014 at most, the levels and the load by under 0.3 %, and every block figure is the same within its last digit.
 
 First cut
 ---------
