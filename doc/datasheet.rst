@@ -436,7 +436,7 @@ Other figures
      - 0 us (within 1 % as the ramp ends); 0.86 us
      - start-up bench's record, `signoff run signoff/atamul.toml` at commit 67c162e, by doc/startup_time.tcl (extracted)
 
-The supply current of the high range at tt is the row supply_current's figure. The start-up times are read from a record sampled every 20 ns, and the supply ramps from 0 V in 10 us, over which I(ibo) follows it. Without mismatch, at tt, the X feedthrough reads 0.45 % and the static output offset 0.38 % of full scale, and I(g) at k = 0 reads 0.09 nA (the CI run at commit 7cfe6fc, the same circuits as now; extracted). The conveyor holds V_X − V_Y within 9 mV over y = vcm ± 0.1 V at tt and ss_cold (conveyor alone, schematic; y sweep of make review, commit 282596c, the same conveyor as now). The cell stops multiplying at 1.62 V and 85 C, a crossing of the specification's ranges that its corners leave out (review runs, section on crossings).
+The supply current of the high range at tt is the row supply_current's figure. The start-up times are read from a record sampled every 20 ns, and the supply ramps from 0 V in 10 us, over which I(ibo) follows it. Without mismatch, at tt, the X feedthrough reads 0.45 % (low range; 0.05 % in the high range) and the static output offset 0.38 % of full scale, the G-to-Z feedthrough 1.69 % (low) and 1.31 % (high), and I(g) at k = 0 reads 0.12 nA (``signoff sim signoff/atamul.toml feedthrough --corner tt --samples 0`` at commit b8a56fa; extracted). The conveyor holds V_X − V_Y within 9 mV over y = vcm ± 0.1 V at tt and ss_cold (conveyor alone, schematic; y sweep of make review, commit 282596c, the same conveyor as now). The cell stops multiplying at 1.62 V and 85 C, a crossing of the specification's ranges that its corners leave out (review runs, section on crossings).
 
 Real-number model
 -----------------
@@ -606,7 +606,7 @@ The squarer pair and the output mirror are drawn in Magic and pass DRC (the kit'
      - about 0.10 mm², before the routing between the leaves
      - estimated
 
-The estimate is doc/area_estimate.tcl: the drawn leaves take 4.7 (squarer pair) and 5.4 (output mirror) times the sum of W·L of their transistors, resistors and capacitors, and each leaf not drawn is given its own sum times the larger of the two, 5.4. The conveyors are large because of their class-AB output stages and the four copies of each polarity.
+The estimate is ``tclsh doc/area_estimate.tcl 24226 6117.2`` at commit 67c162e, with the circuits of now: the drawn leaves take 4.7 (squarer pair) and 5.4 (output mirror) times the sum of W·L of their transistors, resistors and capacitors, and each leaf not drawn is given its own sum times the larger of the two, 5.4. The conveyors are large because of their class-AB output stages and the four copies of each polarity.
 
 Comparison with published conveyors
 -----------------------------------

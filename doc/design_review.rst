@@ -28,7 +28,7 @@ Findings
    * - R3
      - Source networks returned to vss draw 0.9 uA from x and g.
      - serious
-     - The fixture returns both networks to vcm and computes expected values from the port currents. The first conveyor held g 66 mV under vcm and I(g) read 66 nA. With the conveyor's level shifts built from like devices, I(g) reads 0.09 nA at tt.
+     - The fixture returns both networks to vcm and computes expected values from the port currents. The first conveyor held g 66 mV under vcm and I(g) read 66 nA. With the conveyor's level shifts built from like devices, I(g) read 0.09 nA at tt (commit da15643) and reads 0.12 nA at commit b8a56fa (review runs, section on leakage from g).
      - feedthrough bench at tt (ig_na)
    * - R4
      - A reference that never starts, or a start-up that never releases, reads 0 % on the start-up figure.
@@ -96,7 +96,7 @@ Second review
    * - C2
      - I_G reaches 2·I_B, yet every bench stopped at k = 1, and at ss_cold a squarer input of 400 uA lies beyond the loop's range.
      - serious
-     - The product bench adds k = ±2 in both ranges, judged by the project's row product_wide (4 %) over the points inside |I_X| + |I_G| ≤ 4·I_B. It reads 7.43 % at tt, 3.91 % at ss_cold and 14.6 % at ff_hot, so the row is unmet at tt and ff_hot. The headroom run at k = ±2 keeps every squarer device at least 73 mV out of triode at tt and ss_cold.
+     - The product bench adds k = ±2 in both ranges, judged by the project's row product_wide (4 %) over the points inside \|I_X\| + \|I_G\| ≤ 4·I_B. It reads 7.43 % at tt, 3.91 % at ss_cold and 14.6 % at ff_hot, so the row is unmet at tt and ff_hot. The headroom run at k = ±2 keeps every squarer device at least 73 mV out of triode at tt and ss_cold.
      - product bench, row product_wide
    * - C3
      - The conveyor's input branch has no headroom at 1.62 V over vcm ± 0.2 V, and that range was never simulated.
@@ -136,8 +136,8 @@ The first cut of the whole cell was reviewed by reading its leaves, benches and 
    * - R16
      - R_X is about 1.1 kOhm at ss_cold, above the plan's 1 kOhm.
      - minor
-     - No change. The port bench reads R_X of 868 ohm (tt), 1073 ohm (ss_cold) and 692 ohm (ff_hot) at I_X = 0, so R_X stays above 1 kOhm at ss_cold. The datasheet's pin table and its section on port impedances give R_X, R_G, R_Z and C_Y at each corner, from the same bench on the extracted core at commit a9bd6c9.
-     - port bench (make review-ports); datasheet, section Port impedances
+     - No change. The port bench reads R_X of 868 ohm (tt), 1073 ohm (ss_cold) and 692 ohm (ff_hot) at I_X = 0, so R_X stays above 1 kOhm at ss_cold. The datasheet's section on bias and port impedances gives R_X, R_G, the output mirror's R_Z and the bandwidths in both ranges at each corner, from the model bench's port bench on the extracted core at commit 67c162e, and R_Z of the whole cell and C_Y in the high range from this bench at commit a9bd6c9.
+     - port bench (make review-ports); datasheet, section Bias and port impedances at each corner
    * - R17
      - No DC point of the whole cell converges without source stepping.
      - minor

@@ -71,7 +71,7 @@ Each block bench holds one leaf and an atamul_bias instance, so that the corner 
 
 A slope at mid-scale is the mean of the slopes at +FS/2 and −FS/2, each taken over ±FS/20. A secant runs through −I_X and +I_X at FS/2 or FS, so terms even in I_X drop out of both. Full-scale points where \|I_X\| + \|I_G\| exceeds 4·I(ibo) are left out, which drops k = 2 at tt and ss_cold.
 
-With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench keeps the Newton iteration limit raised to 500 for its operating point, which needs about 200 iterations. It ran as DC sweeps until most of their points fell back to gmin or source stepping and the bench took 315 s at tt; as a staircase it takes 20 s and prints the same figures to four digits, and it also gives the secant at ±0.875·FS that the real-number model's squarer law needs (the note on the model's squarer law). The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
+With atamul_bias attached, every DC point of the conveyors fell back to source stepping at tt, and the first point of the output mirror failed even source stepping. Those benches are therefore transient staircases with 1 us levels, like the path bench. The squarer bench keeps the Newton iteration limit raised to 500 for its operating point, which needs about 200 iterations. It ran as DC sweeps until most of their points fell back to gmin or source stepping and the bench took 315 s at tt; as a staircase it takes 20 s and prints the same figures to four digits (the note on the model's squarer law gives the runs), and it also gives the secant at ±0.875·FS that the real-number model's squarer law needs (the note on the model's squarer law). The staircases use Gear integration. With the trapezoidal rule the copy currents of a conveyor drifted by tenths of a microampere over microseconds after a large step of I_X while every node voltage held still, in development runs of the conveyor bench that are not recorded here.
 
 The budget benches are [[bench]] entries of signoff/atamul.toml that no row uses. `signoff run` simulates only the benches that its rows name and lists the others in a note as not run. The model bench, a command bench that the row model names, simulates four of them itself (bias, conveyor, squarers and output mirror) at tt in every CI run, with the squarer pair and the output mirror extracted, and derives the real-number model's parameters from their figures (datasheet, section on the model). They run in ``make budget``, which calls `signoff sim` for each bench at tt, ss_cold and ff_hot and writes the tables of the present budget with benches/budget/table.tcl. The block benches run with ``--schematic``. budget_levels and budget_path simulate the whole cell as it is signed off, with the drawn squarer pair and output mirror extracted from their layouts, so ``make budget`` builds the layouts first. It took 14 min on one core at a time at commit d5b4dae.
 

@@ -49,7 +49,7 @@ Headroom (R2)
 
 ``make review-headroom`` solves the operating point of the whole cell in the benches' fixture, high range, and prints vds − vdsat of every transistor on the signal path of the conveyors, the squarers and the output mirror (215 devices, with the range switches and MOS capacitors left out). It also prints the least margin of each leaf and of the z mirrors, which are the devices that carry 2·sumA and 2·sumB to z together with their reference sides. The deck is generated from the leaves by benches/review/headroom.tcl. The design review asks for 50 mV in every device.
 
-The points (I_X, k) are (0, 0), (±200 uA, ±1), (±200 uA, ±2) and the four points with |I_X| + |I_G| = 4·I(ibo) at k = ±2, where a controlled source adds I_X = ±2·I(ibo). These edge points are the limits of the input range that the product rows judge, and each puts one squarer at one end of its input. I(ibo) is 96.1 uA at tt, 77.4 uA at ss_cold and 132.1 uA at ff_hot, so the edge points lie at I_X = ±192, ±155 and ±264 uA, the last beyond full scale. The figures are from ``make review-headroom`` at commit 242e0e4.
+The points (I_X, k) are (0, 0), (±200 uA, ±1), (±200 uA, ±2) and the four points with \|I_X\| + \|I_G\| = 4·I(ibo) at k = ±2, where a controlled source adds I_X = ±2·I(ibo). These edge points are the limits of the input range that the product rows judge, and each puts one squarer at one end of its input. I(ibo) is 96.1 uA at tt, 77.4 uA at ss_cold and 132.1 uA at ff_hot, so the edge points lie at I_X = ±192, ±155 and ±264 uA, the last beyond full scale. The figures are from ``make review-headroom`` at commit 242e0e4.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,7 @@ At tt and ss_cold every squarer device keeps at least 73 mV and every z mirror d
 Leakage from g (R3)
 -------------------
 
-The feedthrough bench at tt without mismatch (``signoff sim signoff/atamul.toml feedthrough --corner tt --samples 0``) prints the largest |I(g)| at k = 0 over its steps of I_X: 0.09 nA, against the 20 nA that the review asks for. The first conveyor held g 66 mV off vcm and read 66 nA.
+The feedthrough bench at tt without mismatch (``signoff sim signoff/atamul.toml feedthrough --corner tt --samples 0``) prints the largest \|I(g)\| at k = 0 over its steps of I_X: 0.12 nA at commit b8a56fa (0.09 nA on the circuits of commit da15643), against the 20 nA that the review asks for. The first conveyor held g 66 mV off vcm and read 66 nA.
 
 Y sweep (R5)
 ------------

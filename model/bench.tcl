@@ -11,10 +11,11 @@
 #     product bench, points with |I_X| + |I_G| above 4 I(ibo) lie outside the input range and are
 #     not judged.
 # It exits non-zero when a simulation fails or prints an error, when a figure or a point is missing
-# or is not a number, or when the model cannot be compiled or run.
+# or is not a number, when the whole cell does not multiply, or when the model cannot be compiled or run.
 #   tclsh model/bench.tcl            from the project's root, with signoff's environment
 
 source [file join [file dirname [info script]] derive.tcl]
+source [file join [file dirname [info script]] .. meas table.tcl]
 
 proc fail {message} {
     puts stderr "model bench: $message"
@@ -103,32 +104,34 @@ set handle [open [file join $work atamul_params.svh] w]
 puts $handle [derive::svh $parameters "model/bench.tcl at corner $::env(SIGNOFF_CORNER)"]
 close $handle
 
+# the whole cell's records, read as the product bench's measure reads them. A small difference only
+# counts if the cell multiplies: at k = 1 its secant gain through the ends of the grid,
+# (I_Z(max I_X) - I_Z(min I_X)) / ((max I_X - min I_X) I_G / I(ibo)), must lie within a factor of two of one
 set points {}
 set cell {}
 set scales {}
 foreach {range rng scale} {high 1 200e-6 low 0 50e-6} {
     foreach k {-2 -1 -0.5 0.5 1 2} {
         set file [file join $work grid_$range product_${range}_$k.dat]
-        if {![file readable $file]} { fail "no record $file" }
-        set handle [open $file]
-        set rows [split [string trim [read $handle]] \n]
-        close $handle
-        if {[lindex $rows 0 1] ne "ix" || [llength $rows] < 2} { fail "$file: no header or no rows" }
-        set header [lindex $rows 0]
-        foreach row [lrange $rows 1 end] {
-            if {[llength $row] != [llength $header]} { fail "$file: row '$row' does not match its header" }
-            foreach column $header value $row {
-                if {![string is double -strict $value]} { fail "$file: '$value' is not a number" }
-                set at($column) $value
-            }
-            foreach column {ix ig iz ib vz} {
-                if {![info exists at($column)]} { fail "$file has no column $column" }
-            }
-            lappend points [format "%d %.12e %.12e %.12e" $rng $at(ix) $at(ig) $at(vz)]
-            lappend cell $at(iz)
+        if {[catch {
+            set data [table::read $file]
+            foreach column {ix ig iz ib vz} { set values($column) [table::column $data $column] }
+        } message]} { fail $message }
+        foreach ix $values(ix) ig $values(ig) iz $values(iz) ib $values(ib) vz $values(vz) {
+            lappend points [format "%d %.12e %.12e %.12e" $rng $ix $ig $vz]
+            lappend cell $iz
             # as in the product bench, points beyond |I_X| + |I_G| = 4 I(ibo) are not judged
-            set judged [expr {abs($at(ix)) + abs($at(ig)) <= 4.0 * $at(ib) * (1 + 1e-9)}]
-            lappend scales $range $scale $at(ix) $at(ig) $k $judged
+            set judged [expr {abs($ix) + abs($ig) <= 4.0 * $ib * (1 + 1e-9)}]
+            lappend scales $range $scale $ix $ig $k $judged
+        }
+        if {$k == 1} {
+            set low [lsearch -exact -real $values(ix) [tcl::mathfunc::min {*}$values(ix)]]
+            set high [lsearch -exact -real $values(ix) [tcl::mathfunc::max {*}$values(ix)]]
+            set ideal [expr {([lindex $values(ix) $high] - [lindex $values(ix) $low]) * [lindex $values(ig) $high] / [lindex $values(ib) $high]}]
+            set secant [expr {$ideal > 0 ? ([lindex $values(iz) $high] - [lindex $values(iz) $low]) / $ideal : 0.0}]
+            if {$secant < 0.5 || $secant > 2.0} {
+                fail [format "the cell does not multiply in the %s range: its secant gain at k = 1 is %.3g" $range $secant]
+            }
         }
     }
 }

@@ -60,7 +60,9 @@ proc derive::range {figures range full_scale} {
     lassign [fit $rows $ms] pair_gain k_l4 k_l6
     set l4 [expr {$k_l4 / $pair_gain}]
     set l6 [expr {$k_l6 / $pair_gain}]
-    set eta [expr {$ratio}]
+    # the linear term at k = 1 and 2, where eta is I(ibo)/I_B and twice that:
+    # y1 = L1 eta + L3 eta^3 and y2 = 2 L1 eta + 8 L3 eta^3
+    set eta $ratio
     set y1 [expr {[figure $figures sq_linear_k1_${range}_ua] * 1e-6 / ($pair_gain * $sq_ib / 2.0)}]
     set y2 [expr {[figure $figures sq_linear_k2_${range}_ua] * 1e-6 / ($pair_gain * $sq_ib / 2.0)}]
     set l3 [expr {($y2 - 2.0 * $y1) / (6.0 * $eta ** 3)}]
