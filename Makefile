@@ -1,5 +1,5 @@
 LEAVES := atamul_bias atamul_conveyor atamul_squarers atamul_outmirror
-BENCHES := thd ac vgain feedthrough bias startup supply product step model
+BENCHES := thd ac vgain feedthrough bias startup supply product step model headroom
 BUDGET := budget_levels budget_bias budget_conveyor budget_squarers budget_outmirror budget_path
 BUDGET_CELL := budget_levels budget_path
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -7,9 +7,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUTS := atamul_outmirror atamul_squarers
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot ss_hot ff_hot_low_supply
+JOBS ?= $(shell nproc)
+comma := ,
+space := $(empty) $(empty)
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all typical netlists schematics layout layout-plot test measurement-tests model-test model-records signoff clean plots \
+.PHONY: FORCE all typical netlists schematics layout layout-plot test measurement-tests model-lint model-test model-records signoff clean plots \
 	review review-squarers review-headroom review-ysweep review-bias budget review-ports review-zsweep review-op \
 	crossings
 .DELETE_ON_ERROR:
@@ -19,7 +23,7 @@ all: typical
 
 netlists: $(LEAVES:%=netlist/%.spice)
 
-schematics: $(LEAVES:%=build/sch/%.sch) build/cir/atamul_squarers.cir build/review/atamul_headroom.sp
+schematics: $(LEAVES:%=build/sch/%.sch) build/cir/atamul_squarers.cir
 
 # the squarer pair is typed out by a script, since its units repeat
 xschem/atamul_squarers.cir: xschem/atamul_squarers.tcl
@@ -27,14 +31,6 @@ xschem/atamul_squarers.cir: xschem/atamul_squarers.tcl
 
 build/cir/atamul_squarers.cir: xschem/atamul_squarers.tcl
 	@mkdir -p build/cir
-	tclsh $< $@
-
-# the headroom deck lists every signal-path transistor of the leaves
-benches/review/atamul_headroom.sp: benches/review/headroom.tcl $(LEAVES:%=xschem/%.cir)
-	tclsh $< $@
-
-build/review/atamul_headroom.sp: benches/review/headroom.tcl $(LEAVES:%=xschem/%.cir)
-	@mkdir -p build/review
 	tclsh $< $@
 
 # schematics are typed out from the annotated subcircuits beside them
@@ -72,21 +68,25 @@ build/layout/%.gds: layout/%.tcl layout/kit.tcl
 layout-plot: $(LAYOUTS:%=build/layout/%.gds)
 	$(PYTHON_EXE) doc/layout_plots.py $(foreach leaf,$(LAYOUTS),build/layout/$(leaf).gds doc/$(leaf)_layout.png)
 
-# every bench at the typical corner, and the table of what they print
-# signoff sim exits 1 when a row is missed, which the table shows; a bench that measures
-# nothing, or an exit above 1, stops the target
-typical: netlists
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  echo "simulating $$bench at tt"; \
-	  signoff sim signoff/atamul.toml $$bench --corner tt > build/typical.$$bench.log 2>&1; code=$$?; \
-	  table=build/signoff/atamul.sim.$$bench/spec/table.md; \
+# every bench at the typical corner, side by side with one ngspice thread each, and the table
+# of what they print. signoff sim exits 1 when a row is missed, which the table shows; a bench
+# that measures nothing, or an exit above 1, stops the target
+typical: netlists layout
+	@$(MAKE) --no-print-directory -j $(JOBS) $(BENCHES:%=build/typical/%.md)
+	@head -n 2 build/typical/thd.md
+	@for bench in $(BENCHES); do tail -n +3 build/typical/$$bench.md; done
+
+build/typical/%.md: FORCE
+	@mkdir -p build/typical
+	@echo "simulating $* at tt"
+	@rm -f $@; code=0; signoff sim signoff/atamul.toml $* --corner tt --out build/typical/$* > build/typical/$*.log 2>&1 || code=$$?; \
+	  table=build/typical/$*/spec/table.md; \
 	  if [ $$code -gt 1 ] || [ ! -s $$table ] || grep -q 'not measured' $$table; then \
-	    cat build/typical.$$bench.log; echo "$$bench at tt measured nothing" >&2; exit 1; \
+	    cat build/typical/$*.log; echo "$* at tt measured nothing" >&2; exit 1; \
 	  fi; \
-	done
-	@head -n 2 build/signoff/atamul.sim.thd/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/atamul.sim.$$bench/spec/table.md; done
+	  cp $$table $@
+
+FORCE:
 
 measurement-tests:
 	tclsh tests/meas.test
@@ -96,7 +96,11 @@ build/model/model_tb.vvp: model/atamul.sv tests/model_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ model/atamul.sv tests/model_tb.sv
 
-model-test: build/model/model_tb.vvp
+# the array's chip simulations may run the model in verilator, so it must lint clean there too
+model-lint:
+	verilator --lint-only -Wall model/atamul.sv
+
+model-test: model-lint build/model/model_tb.vvp
 	@vvp -n build/model/model_tb.vvp > build/model/model_tb.log 2>&1; status=$$?; cat build/model/model_tb.log; \
 	  [ $$status -eq 0 ] && grep -q 'checks passed' build/model/model_tb.log
 
@@ -124,8 +128,11 @@ review-squarers: netlists
 	signoff sim signoff/atamul.toml review_squarers_sweep --corner ss_cold --schematic
 	signoff sim signoff/atamul.toml review_squarers_sweep --corner ff_hot --schematic
 
-review-headroom: netlists benches/review/atamul_headroom.sp
-	for corner in tt ss_cold ff_hot; do signoff sim signoff/atamul.toml review_headroom --corner $$corner --schematic || exit 1; done
+# the headroom row's bench on the schematic, which keeps the device names, at every corner;
+# signoff sim exits 1 while a row is missed, and above 1 when a run fails
+review-headroom: netlists
+	@code=0; signoff sim signoff/atamul.toml headroom --corner $(subst $(space),$(comma),$(CORNERS)) --schematic -j $(JOBS) \
+	  --out build/review/headroom || code=$$?; [ $$code -le 1 ]
 
 # the y sweep is also the row y_range, and signoff sim exits 1 while that row is missed
 review-ysweep: netlists

@@ -103,7 +103,7 @@ module atamul #(
     endfunction
 
     real settled;   // I_Z0 that the pole approaches
-    real held = 0;  // I_Z0', the pole's state
+    real held;      // I_Z0', the pole's state
     wire known = !$isunknown({range, en});
 
     always @* begin
@@ -111,6 +111,8 @@ module atamul #(
         else if (!en) settled = 0.0;
         else settled = product(range, i_x, i_g);
     end
+
+    initial held = 0.0;
 
     // one pole, exact for an input held over the step
     always #(STEP_NS) begin

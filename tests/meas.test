@@ -278,6 +278,46 @@ test budget-levels "the copies' common part is read in each range" -body {
         [string match "*tt low 1.000 700 1.000 1.0000 1.000 1.000 1.000 16.0 3.0 -0.072\n*" $page]
 } -result {1 1}
 
+# headroom
+proc headroom_run {args} {
+    set points {}
+    foreach {point file} $args { lappend points $point [file join $::cases $file] }
+    measure headroom [file join $::cases headroom_exempt.txt] [file join $::cases headroom_deck.sp] -- {*}$points
+}
+test headroom-known "0.12 - 0.10 V on xm1 gives 20 mV, and the switch, the capacitor and the load are left out" -body {
+    set output [headroom_run one headroom_low_first.txt]
+    list [figure $output one_xleaf_mv] [figure $output margin_mv] [string match "*held by xm1 (drain out*" $output]
+} -result {20 20 1}
+test headroom-order "the least is found in either order, with a pfet's signs" -body {
+    set output [headroom_run one headroom_low_last.txt]
+    list [figure $output one_xleaf_mv] [string match "*held by xm2 *" $output]
+} -result {10 1}
+test headroom-points "the row figure is the least over every point" -body {
+    figure [headroom_run one headroom_low_first.txt two headroom_low_last.txt] margin_mv
+} -result 10
+test headroom-points-swapped "and in the other order of points" -body {
+    figure [headroom_run two headroom_low_last.txt one headroom_low_first.txt] margin_mv
+} -result 10
+test headroom-garbled "a value that is not a number fails" -body {
+    lindex [headroom_run one headroom_garbled.txt] 0
+} -result failed
+test headroom-unread "a line that is neither a name nor vds or vdsat fails" -body {
+    lindex [headroom_run one headroom_unread.txt] 0
+} -result failed
+test headroom-missing "a missing show file fails" -body {
+    lindex [headroom_run one no_such_file.txt] 0
+} -result failed
+test headroom-exempt-missing "a missing exemption list fails" -body {
+    lindex [measure headroom no_such_list.txt [file join $::cases headroom_deck.sp] -- one [file join $::cases headroom_low_first.txt]] 0
+} -result failed
+test headroom-no-reason "an exemption without a reason fails" -body {
+    lindex [measure headroom [makeFile "pair gate sw\n" headroom_noreason.txt] [file join $::cases headroom_deck.sp] \
+        -- one [file join $::cases headroom_low_first.txt]] 0
+} -result failed
+test headroom-unknown-device "a device that the netlists do not hold fails" -body {
+    lindex [measure headroom [file join $::cases headroom_exempt.txt] [file join $::cases garbled.dat] -- one [file join $::cases headroom_low_first.txt]] 0
+} -result failed
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
