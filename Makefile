@@ -169,10 +169,10 @@ review-op: netlists
 	-signoff sim signoff/atamul.toml review_op_newton --corner tt --schematic
 	grep -H 'DC solution failed' build/signoff/atamul.sim.review_op_newton/spec/review_op_newton/tt/run.log
 
-# crossings of the specification's ranges that its three corners leave out, run once
+# crossings of the specification's ranges that its five corners leave out, run once
 # outside CI from a configuration outside signoff/; every bench runs at every crossing,
 # and the target fails at the end if any run failed
-CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_rc_low,ff_hot_rc_high
+CROSSINGS := ff_hot_rc_high,ss_hot_rc_high,ff_cold,ss_cold_rc_low
 CROSSING_BENCHES := bias startup supply vgain ac step thd feedthrough product
 SIM_CORES ?= 1
 
