@@ -15,7 +15,7 @@ export HOME ?= $(CURDIR)/build/home
 
 .PHONY: FORCE all typical netlists schematics layout layout-plot test measurement-tests model-lint model-test model-records signoff clean plots \
 	review review-squarers review-headroom review-ysweep review-bias budget review-ports review-zsweep review-op \
-	crossings
+	crossings routes
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -199,3 +199,36 @@ plots: netlists layout
 
 clean:
 	rm -rf build
+
+# gain routes study on the squarer pair alone, written to doc/gain_budget.rst, outside CI.
+# each corner's i_b comes from the budget_bias run at that corner and reaches the study decks as
+# parameters; the variants are study copies of the pair with other loop devices
+ROUTE_VARIANTS := present body narrow wide body_narrow body_wide
+ROUTE_JOBS ?= 2
+STUDY_body := source 10 2
+STUDY_narrow := vss 7.07 2.83
+STUDY_wide := vss 14.14 1.41
+STUDY_body_narrow := source 7.07 2.83
+STUDY_body_wide := source 14.14 1.41
+
+build/study/atamul_squarers_%.cir: netlist/atamul_squarers.spice benches/study/variant.tcl
+	tclsh benches/study/variant.tcl $< $@ atamul_squarers_$* $(STUDY_$*)
+
+routes: netlists $(patsubst %,build/study/atamul_squarers_%.cir,$(filter-out present,$(ROUTE_VARIANTS)))
+	@rm -rf build/routes
+	@mkdir -p build/routes
+	signoff sim signoff/atamul.toml budget_bias --corner $(subst $(space),$(comma),$(CORNERS)) --schematic -j $(ROUTE_JOBS) \
+	  --out build/routes/bias > build/routes/bias.log 2>&1 || { cat build/routes/bias.log; exit 1; }
+	@$(MAKE) --no-print-directory -j $(ROUTE_JOBS) $(foreach variant,$(ROUTE_VARIANTS),$(CORNERS:%=build/routes/$(variant).%.done))
+	tclsh benches/study/table.tcl build/routes doc/gain_budget.rst "make routes" "$$(git describe --always --dirty --abbrev=7)" $(ROUTE_VARIANTS)
+
+# one study run: VARIANT.CORNER
+build/routes/%.done:
+	@variant=$(basename $*); corner=$(patsubst .%,%,$(suffix $*)); \
+	  log=build/routes/bias/spec/budget_bias/$$corner/run.log; \
+	  high=$$(awk '/^ib_high_ua = /{printf "%.6e", $$3*1e-6}' $$log); low=$$(awk '/^ib_low_ua = /{printf "%.6e", $$3*1e-6}' $$log); \
+	  [ -n "$$high" ] && [ -n "$$low" ] || { echo "no i_b in $$log" >&2; exit 1; }; \
+	  echo "simulating study_routes_$$variant at $$corner"; \
+	  signoff sim signoff/atamul.toml study_routes_$$variant --corner $$corner --schematic --at ib_high=$$high --at ib_low=$$low \
+	    --out build/routes/$*.run > build/routes/$*.log 2>&1 || { cat build/routes/$*.log; exit 1; }
+	@touch $@

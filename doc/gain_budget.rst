@@ -479,3 +479,143 @@ ss_cold low   -0.019         0.329                           0.347              
 ff_hot  high  0.208          3.549                           3.343              3.336            0.881              0.791
 ff_hot  low   0.208          0.784                           0.576              0.595            1.084              1.065
 ======= ===== ============== =============================== ================== ================ ================== ================
+
+Gain routes
+-----------
+
+The routes of the plan's revision were weighed on the squarer pair alone, before any was built, over the product grid at the five corners. ``make routes`` runs the study decks under benches/study/ on the pair of the commit named below and on study copies of it whose loop devices differ (benches/study/variant.tcl), two runs at a time, in about an hour. The copies keep the loop units' area and change their shape or their bodies: narrow is W/L 2.5 and wide W/L 10 (the pair has W/L 5), and body puts each loop device in an isolated p-well with its body on its source. Each corner's I_B comes from the budget_bias bench at that corner. The conveyor copies are ideal sources with the class-AB common part of the cell, and the sums are held at vdd − 0.57 V. The five routes set the squarer bias I_sq as follows:
+
+- a: I_B, as the cell does;
+- b: 1.25·I_B;
+- c: the current that holds a loop unit's gm·U_T/I_D at its value at tt, an inversion coefficient that does not follow the sheet resistance;
+- d: a fixed 100 uA (25 uA in the low range), which follows neither R nor temperature;
+- e: the current that holds the pair's fitted gain at its value at tt, which stands for an ideal replica.
+
+For the copies, routes c and e hold round values (gm·U_T/I_D of 0.25 and a gain of 1.000) rather than each copy's own value at tt, so their c and e rows are not comparable with the pair's, and c found no bias in its scan at most corners.
+
+The study ran on the pair before its gate feeds and level followers were resized for the hot corners, so every route of the pair itself fails at ss_hot and ff_hot_low_supply, where its gate branch leaves the feeds in triode by up to 274 mV. What the study does show holds apart from that:
+
+- No route meets the pair's share of ±0.8 % at every corner. The best worst error of the pair alone with one ratio for all corners is 3.25 % (body, route d) in the high range.
+- A bias above I_B (route b) is worse than route a for every shape, and raises the highest gate by 40 to 60 mV at the hot corners (design review, R31).
+- A lower inversion coefficient helps most. With wide units in isolated p-wells the cell's own bias (body_wide, route a) keeps the pair alone within 4.61 % in the high range and 4.58 % in the low range, and its gain error within +1.56 and −3.11 %. The gain still falls at ff_hot as the sheet resistance falls, as R25 found.
+- A bias that follows neither R nor temperature (route d) comes closest, 3.25 % with body units and 4.55 % with wide units on vss. It needs a new reference, which the plan does not have.
+- An ideal replica (route e) leaves 4.50 % at ss_cold from the pair's compression near 4·I_B, before its own offset and supply cost (design review of the plan, D5).
+
+The cell keeps route a. Isolated p-wells take apart the common-centroid rows of the drawn pair and a fixed reference is a new bias law, so neither was built, and the product rows stay on the pending list.
+
+.. The tables below are written by benches/study/table.tcl, which make routes runs.
+
+From ``make routes`` at commit 31a7085, on the squarer pair of that commit and the study copies of it. Each cell gives the worst product error of the pair alone over the grid (k = ±0.5 and ±1), with the gain error of the least-squares fit in parentheses, both in % and at the ratio I(ibo)/I_sq of the row, which is chosen per variant, route and range to hold the worst error over the five corners least. "no I_sq" marks a corner where the route found no bias in its scan.
+
+high range:
+
+=========== ========================= ====== ============== ============== ============== =============== =================
+Variant     Route                     Ratio  tt             ss_cold        ff_hot         ss_hot          ff_hot_low_supply
+=========== ========================= ====== ============== ============== ============== =============== =================
+present     a, I_B                    1.2500 29.01 (+30.24) 28.58 (+32.63) 23.46 (+21.44) 37.93 (-5.25)   29.80 (+6.90)
+present     b, 1.25·I_B               1.2500 29.19 (+28.53) 31.62 (+33.55) 20.58 (+17.05) 63.70 (-12.51)  50.87 (-11.68)
+present     c, unit's gm·U_T/I_D held 1.1075 14.81 (+15.68) 16.88 (+18.87) 11.17 (+10.66) 16.86 (+0.30)   15.42 (+9.68)
+present     d, fixed, 100 or 25 uA    1.0280 6.80 (+7.50)   9.14 (+10.36)  4.03 (+3.80)   9.15 (+1.06)    7.19 (+6.06)
+present     e, fitted gain held       0.9765 2.13 (+2.19)   4.50 (+2.16)   2.70 (-0.57)   3.26 (+2.17)    2.53 (+2.18)
+body        a, I_B                    1.1605 18.97 (+20.10) 18.56 (+22.01) 14.13 (+12.96) 20.25 (+0.29)   18.78 (+11.28)
+body        b, 1.25·I_B               1.2500 28.06 (+28.17) 30.35 (+32.38) 21.09 (+18.82) 49.81 (-10.41)  28.22 (+2.72)
+body        c, unit's gm·U_T/I_D held 0.9945 2.88 (+3.25)   5.00 (+5.96)   1.45 (-0.95)   4.99 (+0.04)    2.55 (+1.42)
+body        d, fixed, 100 or 25 uA    0.9700 1.38 (+0.72)   3.22 (+3.39)   3.25 (-2.62)   2.53 (-0.13)    1.31 (+0.20)
+body        e, fitted gain held       1.0300 5.04 (+2.76)   7.09 (+2.75)   3.17 (+2.97)   7.05 (+2.88)    5.86 (+2.97)
+narrow      a, I_B                    0.9655 5.19 (-5.22)   5.08 (-2.99)   12.77 (-11.66) 85.53 (-47.95)  85.52 (-49.79)
+narrow      b, 1.25·I_B               0.9580 12.48 (-9.14)  13.69 (-7.61)  26.70 (-17.63) 106.23 (-46.73) 106.23 (-54.68)
+narrow      c, unit's gm·U_T/I_D held 0.8000 36.35 (-26.38) 39.30 (-27.42) no I_sq        no I_sq         no I_sq
+narrow      d, fixed, 100 or 25 uA    1.2500 22.94 (+22.61) 24.45 (+19.67) 20.73 (+19.01) 46.69 (-15.70)  23.61 (-0.08)
+narrow      e, fitted gain held       1.0770 6.57 (+6.36)   6.85 (+7.47)   5.16 (+3.58)   6.89 (+1.77)    4.90 (+4.54)
+wide        a, I_B                    0.9665 8.44 (+10.17)  9.73 (+10.38)  4.96 (+4.98)   11.41 (+1.14)   10.07 (+7.68)
+wide        b, 1.25·I_B               1.0665 19.82 (+21.35) 20.37 (+24.71) 13.29 (+11.90) 24.82 (-0.71)   20.43 (+7.92)
+wide        c, unit's gm·U_T/I_D held 0.8000 no I_sq        no I_sq        no I_sq        no I_sq         no I_sq
+wide        d, fixed, 100 or 25 uA    0.8815 2.62 (+0.77)   4.53 (+3.84)   4.55 (-2.02)   3.84 (+2.13)    3.35 (+1.91)
+wide        e, fitted gain held       1.0050 11.18 (+0.36)  12.51 (+0.36)  10.14 (+0.36)  15.90 (+0.45)   13.42 (+0.45)
+body_narrow a, I_B                    1.2500 22.76 (+22.40) 22.95 (+23.71) 17.52 (+16.97) 79.99 (-32.40)  58.06 (-19.21)
+body_narrow b, 1.25·I_B               1.2500 21.82 (+21.59) 22.46 (+23.59) 17.62 (+14.80) 109.06 (-39.36) 100.48 (-38.46)
+body_narrow c, unit's gm·U_T/I_D held 0.8000 no I_sq        51.04 (-32.37) no I_sq        no I_sq         no I_sq
+body_narrow d, fixed, 100 or 25 uA    1.2500 22.76 (+22.40) 22.46 (+23.59) 20.23 (+18.62) 23.61 (+0.22)   19.64 (+13.20)
+body_narrow e, fitted gain held       1.0490 3.44 (+2.97)   4.36 (+4.66)   2.92 (-0.07)   4.33 (+0.76)    1.39 (+0.99)
+body_wide   a, I_B                    0.9000 2.85 (+1.30)   4.61 (+1.51)   4.15 (-3.07)   4.41 (-0.38)    2.29 (+0.57)
+body_wide   b, 1.25·I_B               0.9815 8.99 (+10.27)  10.85 (+13.26) 3.54 (+2.43)   10.81 (+0.09)   8.69 (+4.89)
+body_wide   c, unit's gm·U_T/I_D held 0.8000 no I_sq        no I_sq        no I_sq        no I_sq         no I_sq
+body_wide   d, fixed, 100 or 25 uA    0.8945 2.54 (+0.70)   4.28 (+3.56)   4.31 (-1.76)   3.63 (+2.49)    3.27 (+1.96)
+body_wide   e, fitted gain held       1.0055 10.75 (+0.40)  12.09 (+0.40)  9.78 (+0.40)   12.39 (+0.49)   10.25 (+0.51)
+=========== ========================= ====== ============== ============== ============== =============== =================
+
+low range:
+
+=========== ========================= ====== ============== ============== ============== =============== =================
+Variant     Route                     Ratio  tt             ss_cold        ff_hot         ss_hot          ff_hot_low_supply
+=========== ========================= ====== ============== ============== ============== =============== =================
+present     a, I_B                    1.2500 28.61 (+29.66) 28.34 (+32.17) 22.76 (+20.86) 47.58 (-8.86)   28.27 (+15.96)
+present     b, 1.25·I_B               1.2500 28.62 (+28.14) 31.56 (+33.34) 19.89 (+16.73) 98.02 (-36.09)  51.23 (-11.30)
+present     c, unit's gm·U_T/I_D held 1.0310 6.74 (+7.31)   9.08 (+10.56)  3.00 (+2.32)   9.10 (+1.15)    6.68 (+4.90)
+present     d, fixed, 100 or 25 uA    0.9705 1.38 (+1.09)   3.66 (+4.10)   2.90 (-2.69)   3.66 (-0.31)    1.41 (+0.41)
+present     e, fitted gain held       0.9825 2.17 (+2.33)   4.49 (+2.28)   3.09 (-0.87)   2.90 (+2.32)    2.44 (+2.30)
+body        a, I_B                    1.0755 10.09 (+10.88) 10.83 (+12.89) 5.06 (+3.96)   10.85 (+1.31)   9.16 (+6.15)
+body        b, 1.25·I_B               1.2500 27.47 (+27.65) 30.17 (+31.96) 20.40 (+18.30) 45.34 (-6.56)   26.33 (+13.71)
+body        c, unit's gm·U_T/I_D held 0.9770 1.43 (+0.90)   3.45 (+3.73)   3.42 (-3.42)   1.89 (-0.14)    1.83 (-0.58)
+body        d, fixed, 100 or 25 uA    0.9775 1.44 (+0.93)   3.40 (+3.82)   3.43 (-2.71)   1.46 (+0.78)    1.21 (+0.29)
+body        e, fitted gain held       1.0340 4.97 (+3.16)   6.42 (+3.14)   3.03 (+3.05)   6.46 (+3.36)    5.29 (+3.45)
+narrow      a, I_B                    0.8000 21.90 (-21.90) 21.47 (-19.68) 27.19 (-27.11) 120.12 (-78.29) 106.10 (-66.45)
+narrow      b, 1.25·I_B               0.8000 23.59 (-23.31) 21.26 (-20.70) 30.82 (-28.74) 138.51 (-80.16) 138.45 (-84.27)
+narrow      c, unit's gm·U_T/I_D held 0.8000 38.26 (-27.59) 40.80 (-28.34) no I_sq        no I_sq         no I_sq
+narrow      d, fixed, 100 or 25 uA    1.2500 22.88 (+22.01) 23.72 (+23.39) 19.96 (+17.84) 56.61 (-17.05)  20.54 (+6.83)
+narrow      e, fitted gain held       1.0475 3.33 (+2.65)   4.76 (+4.56)   2.17 (-0.56)   2.71 (+0.37)    4.73 (+0.57)
+wide        a, I_B                    0.9030 3.63 (+2.79)   5.54 (+3.11)   3.16 (-2.18)   5.53 (+0.09)    2.99 (+1.80)
+wide        b, 1.25·I_B               1.0505 17.73 (+19.23) 18.56 (+22.65) 11.19 (+9.87)  18.55 (+1.67)   17.11 (+12.65)
+wide        c, unit's gm·U_T/I_D held 0.8000 no I_sq        no I_sq        no I_sq        no I_sq         no I_sq
+wide        d, fixed, 100 or 25 uA    0.8860 2.66 (+0.91)   4.60 (+4.11)   4.57 (-2.03)   3.69 (+2.60)    3.26 (+1.96)
+wide        e, fitted gain held       1.0200 9.69 (+1.81)   11.11 (+1.81)  8.50 (+1.80)   15.32 (+1.72)   12.16 (+1.86)
+body_narrow a, I_B                    1.2000 17.49 (+16.76) 18.07 (+18.22) 12.00 (+11.57) 101.20 (-44.84) 55.40 (-16.15)
+body_narrow b, 1.25·I_B               0.8000 22.36 (-22.24) 21.16 (-20.32) 27.30 (-26.20) 140.80 (-84.24) 114.16 (-67.67)
+body_narrow c, unit's gm·U_T/I_D held 0.8000 no I_sq        53.22 (-33.68) no I_sq        no I_sq         no I_sq
+body_narrow d, fixed, 100 or 25 uA    1.1900 16.52 (+15.80) 17.91 (+18.03) 13.57 (+11.62) 17.93 (+2.50)   12.32 (+11.51)
+body_narrow e, fitted gain held       1.0525 3.25 (+2.56)   4.75 (+4.63)   4.71 (-1.31)   1.68 (-0.14)    3.09 (+0.35)
+body_wide   a, I_B                    0.9035 2.79 (+1.27)   4.58 (+1.56)   4.14 (-3.11)   2.49 (+0.81)    2.13 (+0.72)
+body_wide   b, 1.25·I_B               0.9185 3.22 (+3.00)   5.69 (+5.95)   5.41 (-4.52)   5.72 (-1.87)    3.08 (-1.01)
+body_wide   c, unit's gm·U_T/I_D held 0.8000 no I_sq        no I_sq        no I_sq        no I_sq         no I_sq
+body_wide   d, fixed, 100 or 25 uA    0.8995 2.57 (+0.83)   4.37 (+3.83)   4.37 (-1.81)   3.53 (+2.54)    3.18 (+1.93)
+body_wide   e, fitted gain held       1.0160 9.61 (+1.42)   11.05 (+1.42)  8.47 (+1.41)   11.05 (+1.49)   10.64 (+1.42)
+=========== ========================= ====== ============== ============== ============== =============== =================
+
+Gate branch in the high range over the grid, including k = ±2: the highest gate of a signal device (V), and vdd less that feed's vdsat less that gate (mV); and the least vds − vdsat of the loop devices and feeds (mV) with its device:
+
+=========== ===== =================== ============= ============================== =======================
+Variant     Route ss_hot gate, margin ss_hot least  ff_hot_low_supply gate, margin ff_hot_low_supply least
+=========== ===== =================== ============= ============================== =======================
+present     a     1.620, -248         -248 (xpg1a1) 1.580, -204                    -204 (xpg1a1)
+present     b     1.620, -274         -274 (xpg1b1) 1.619, -269                    -269 (xpg1b1)
+present     c     1.573, -177         -177 (xpg1a1) 1.514, -117                    -118 (xpg1b1)
+present     d     1.536, -130         -130 (xpg1a1) 1.468, -59                     -60 (xpg1a1)
+present     e     1.448, -27          -27 (xpg1a1)  1.412, 6                       5 (xpg1a1)
+body        a     1.564, -191         -192 (xpg1b1) 1.507, -131                    -131 (xpg1a1)
+body        b     1.608, -263         -263 (xpg1b1) 1.563, -213                    -214 (xpg1b1)
+body        c     1.490, -92          -92 (xpg1a1)  1.427, -29                     -29 (xpg1a1)
+body        d     1.446, -40          -40 (xpg1b1)  1.371, 38                      37 (xpg1a1)
+body        e     1.499, -102         -103 (xpg1a1) 1.461, -73                     -73 (xpg1a1)
+narrow      a     1.620, -248         -248 (xpg1a1) 1.620, -244                    -244 (xpg1a1)
+narrow      b     1.620, -274         -274 (xpg1b1) 1.620, -271                    -270 (xpg1a1)
+narrow      c     no I_sq                           no I_sq
+narrow      d     1.620, -214         -214 (xpg1b1) 1.619, -211                    -211 (xpg1b1)
+narrow      e     1.506, -68          -68 (xpg1b1)  1.432, 8                       8 (xpg1a1)
+wide        a     1.510, -137         -138 (xpg1b1) 1.439, -63                     -64 (xpg1a1)
+wide        b     1.552, -206         -206 (xpg1a1) 1.494, -145                    -145 (xpg1a1)
+wide        c     no I_sq                           no I_sq
+wide        d     1.404, 2            2 (xpg1b1)    1.321, 88                      87 (xpg1b1)
+wide        e     1.527, -164         -164 (xpg1b1) 1.491, -144                    -145 (xpg1a1)
+body_narrow a     1.620, -248         -248 (xpg1b1) 1.620, -244                    -244 (xpg1b1)
+body_narrow b     1.620, -274         -274 (xpg1a1) 1.620, -270                    -270 (xpg1b1)
+body_narrow c     no I_sq                           no I_sq
+body_narrow d     1.617, -211         -211 (xpg1b1) 1.569, -161                    -161 (xpg1b1)
+body_narrow e     1.434, 4            4 (xpg1b1)    1.447, -21                     -22 (xpg1b1)
+body_wide   a     1.423, -51          -51 (xpg1a1)  1.348, 28                      27 (xpg1a1)
+body_wide   b     1.468, -122         -123 (xpg1a1) 1.407, -57                     -58 (xpg1a1)
+body_wide   c     no I_sq                           no I_sq
+body_wide   d     1.319, 87           87 (xpg1a1)   1.240, 169                     168 (xpg1a1)
+body_wide   e     1.476, -135         -136 (xpg1a1) 1.441, -115                    -116 (xpg1b1)
+=========== ===== =================== ============= ============================== =======================
+
+.. End of the tables written by benches/study/table.tcl.
