@@ -196,24 +196,24 @@ lines {rngb 14.0} 0.3
 gates [dict keys $idle] 0
 
 # followers and pass gates
-set followers {NFLa1 1 NFLa2 1 NFLa3 1 NFLa4 1 NFLb1 1 NFLb2 1 NFLb3 1 NFLb4 1}
-row 18.0 33.0 nfet_01v8_lvt 5 0.5 1.0 top $followers
-row 34.64 31.0 nfet_01v8_lvt 1 0.15 1.0 top $passn
-rect nwell 56.4 29.3 81.8 32.8
-row 58.4 31.0 pfet_01v8_lvt 1 0.35 1.0 top $passp
+set followers {NFLa1 4 NFLa2 4 NFLa3 4 NFLa4 4 NFLb1 4 NFLb2 4 NFLb3 4 NFLb4 4}
+row 2.0 33.0 nfet_01v8_lvt 5 0.5 1.0 top $followers
+row 37.5 31.0 nfet_01v8_lvt 1 0.15 0.8 top $passn
+rect nwell 57.0 29.3 80.3 32.8
+row 59.0 31.0 pfet_01v8_lvt 1 0.35 0.8 top $passp
 set names [concat [dict keys $followers] [dict keys $passn] [dict keys $passp]]
 straps $names [stack {vss vdd ina_p inb_p fa fb ra rb g1a g2a g1b g2b rsa g1ba g1ma g2ba
                       g2ma fsa rsb g1bb g1mb g2bb g2mb fsb} 15.0 0.6] 0.3
-tapline p 16.0 54.9 29.8 15.0
-tapline n 56.9 81.3 29.8 15.6
+tapline p 0.5 55.0 29.8 15.0
+tapline n 57.5 79.8 29.8 15.6
 lines [stack {ra rsa rb rsb rng rngb} 36.7 0.6] 0.3
 gates $names 0
 
 # level diodes
 set diodes {NRa1 1 NRa2 1 NRa3 1 NRa4 1 NRb1 1 NRb2 1 NRb3 1 NRb4 1}
-row 2.0 44.1 nfet_01v8_lvt 1 8 1.0 top $diodes
+row 2.0 44.1 nfet_01v8_lvt 1 3.5 1.0 top $diodes
 straps [dict keys $diodes] [stack {vss ra rb} 40.7 0.6] 0.3
-tapline p 0.0 78.4 42.9 40.7
+tapline p 0.0 42.0 42.9 40.7
 lines [stack {ra rsa rb rsb} 45.8 0.6] 0.3
 gates [dict keys $diodes] 0
 
@@ -267,27 +267,27 @@ tap vss 57.0 100.1
 run vss 100.1
 
 # pfet feeds, isqa copies in the upper row and isqb copies in the lower one
-set upper {DP1 1 PG1a1 2 PG2b3 2 PFa 2 PG1b3 2 PG2a1 2 PDa 2 PRa 2
-           PG2a2 2 PG1b4 2 PSa 2 PG2b4 2 PG1a2 2 DP2 1}
-set lower {DP3 1 PG1b1 2 PG2a3 2 PSb 2 PG1a3 2 PG2b1 2 PRb 2 PDb 2
-           PG2b2 2 PG1a4 2 PFb 2 PG2a4 2 PG1b2 2 DP4 1}
-row 2.0 165.42 pfet_01v8 16 2 0.5 bottom $upper
-row 2.0 144.78 pfet_01v8 16 2 0.5 top $lower
+set upper {DP1 1 PG1a1 4 PG2b3 4 PFa 4 PG1b3 4 PG2a1 4 PDa 4 PRa 4
+           PG2a2 4 PG1b4 4 PSa 4 PG2b4 4 PG1a2 4 DP2 1}
+set lower {DP3 1 PG1b1 4 PG2a3 4 PSb 4 PG1a3 4 PG2b1 4 PRb 4 PDb 4
+           PG2b2 4 PG1a4 4 PFb 4 PG2a4 4 PG1b2 4 DP4 1}
+row 2.0 165.42 pfet_01v8 16 1 0.5 bottom $upper
+row 2.0 144.78 pfet_01v8 16 1 0.5 top $lower
 set upper [lrange [dict keys $upper] 1 end-1]
 set lower [lrange [dict keys $lower] 1 end-1]
 straps $upper [stack {vdd isqa ra ina_n fa g2b g1b g2a g1a vdd} 158.67 1.5]
 straps $lower [stack {vdd isqb rb inb_n fb g2b g1b g2a g1a vdd} 138.03 1.5]
 foreach ys {158.67 172.17 138.03 151.53} {
     tap vdd 0.5 $ys
-    tap vdd 73.6 $ys
+    tap vdd 78.6 $ys
 }
 lines {isqb 154.1 isqa 156.1}
-gates $upper -1.145
-gates $lower 1.145
-foreach {name x} {DP1 0.5 DP2 73.6 DP3 0.5 DP4 73.6} { tie $name $x }
-ring n 0.5 135.6 73.6 174.6
-strip n 0.5 73.6 155.1
-rect nwell -0.6 135.0 74.2 175.2
+gates $upper -0.645
+gates $lower 0.645
+foreach {name x} {DP1 0.5 DP2 78.6 DP3 0.5 DP4 78.6} { tie $name $x }
+ring n 0.5 135.6 78.6 174.6
+strip n 0.5 78.6 155.1
+rect nwell -0.6 135.0 79.2 175.2
 
 # lead capacitors right of the channel, whose bottom plates leave through the
 # contact column on their right and over their top, clear of the top plate

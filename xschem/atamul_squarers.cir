@@ -2,28 +2,28 @@
 .subckt atamul_squarers vdd vss isqa isqb rng rngb ina_p ina_n inb_p inb_n suma sumb
 
 * squarer a bias
-XPDa isqa isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ diode at i_b/4, pin near 0.36 V at ss_cold
-XPG1a1 g1a isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ 4 units, i_b into mb1; regular vt for matching
-XPG1a2 g1a isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4
-XPG1a3 g1a isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4, from the other squarer's diode
-XPG1a4 g1a isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4, from the other squarer's diode
-XPG2a1 g2a isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ 4 units, i_b into mb2
-XPG2a2 g2a isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4
-XPG2a3 g2a isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4, from the other squarer's diode
-XPG2a4 g2a isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4, from the other squarer's diode
-XPFa fa isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ follower bias, i_b/4
-XPSa ina_n isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ puts the follower current back at s
-XPRa ra isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ level diode bias
+XPDa isqa isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ diode at i_b/4, w/l 64, pin 0.49 V at ss_cold, room for the sink cascodes
+XPG1a1 g1a isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ 4 units, i_b into mb1; regular vt for matching, w/l 64 for vdsat 0.14 V at ss_hot
+XPG1a2 g1a isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4
+XPG1a3 g1a isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4, from the other squarer's diode
+XPG1a4 g1a isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4, from the other squarer's diode
+XPG2a1 g2a isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ 4 units, i_b into mb2
+XPG2a2 g2a isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4
+XPG2a3 g2a isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4, from the other squarer's diode
+XPG2a4 g2a isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4, from the other squarer's diode
+XPFa fa isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ follower bias, i_b/4
+XPSa ina_n isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ puts the follower current back at s
+XPRa ra isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ level diode bias
 
 * squarer a level of l
-XNRa1 ra ra vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ narrow diode, its overdrive sets l near 0.5 V, so the shunt copy stays saturated as s swings
-XNRa2 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
-XNRa3 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
-XNRa4 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
-XNFLa1 fa ra ina_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ follower, wide so that l = overdrive of xnr
-XNFLa2 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
-XNFLa3 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
-XNFLa4 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
+XNRa1 ra ra vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ lvt as the loop at 4.4 times the density of mb, so l = 0.30 to 0.48 V follows vov of mb and the shunt
+XNRa2 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
+XNRa3 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
+XNRa4 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
+XNFLa1 fa ra ina_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ follower in weak inversion, so l follows xnr
+XNFLa2 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
+XNFLa3 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
+XNFLa4 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
 XNLa1 ina_p fa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ shunt, vdsat 0.15 V at 500 uA, 476 um2 in four units for matching
 XNLa2 ina_p fsa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
 XNLa3 ina_p fsa vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
@@ -73,28 +73,28 @@ XTfsap fa rngb fsa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ passes high
 XTfsad fsa rngb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ idle units off
 
 * squarer b bias
-XPDb isqb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ diode at i_b/4, pin near 0.36 V at ss_cold
-XPG1b1 g1b isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ 4 units, i_b into mb1; regular vt for matching
-XPG1b2 g1b isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4
-XPG1b3 g1b isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4, from the other squarer's diode
-XPG1b4 g1b isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4, from the other squarer's diode
-XPG2b1 g2b isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ 4 units, i_b into mb2
-XPG2b2 g2b isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4
-XPG2b3 g2b isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4, from the other squarer's diode
-XPG2b4 g2b isqa vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ unit of i_b/4, from the other squarer's diode
-XPFb fb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ follower bias, i_b/4
-XPSb inb_n isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ puts the follower current back at s
-XPRb rb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ level diode bias
+XPDb isqb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ diode at i_b/4, w/l 64, pin 0.49 V at ss_cold, room for the sink cascodes
+XPG1b1 g1b isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ 4 units, i_b into mb1; regular vt for matching, w/l 64 for vdsat 0.14 V at ss_hot
+XPG1b2 g1b isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4
+XPG1b3 g1b isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4, from the other squarer's diode
+XPG1b4 g1b isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4, from the other squarer's diode
+XPG2b1 g2b isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ 4 units, i_b into mb2
+XPG2b2 g2b isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4
+XPG2b3 g2b isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4, from the other squarer's diode
+XPG2b4 g2b isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ unit of i_b/4, from the other squarer's diode
+XPFb fb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ follower bias, i_b/4
+XPSb inb_n isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ puts the follower current back at s
+XPRb rb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ level diode bias
 
 * squarer b level of l
-XNRb1 rb rb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ narrow diode, its overdrive sets l near 0.5 V, so the shunt copy stays saturated as s swings
-XNRb2 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
-XNRb3 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
-XNRb4 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 $ switched unit
-XNFLb1 fb rb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ follower, wide so that l = overdrive of xnr
-XNFLb2 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
-XNFLb3 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
-XNFLb4 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 $ switched unit
+XNRb1 rb rb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ lvt as the loop at 4.4 times the density of mb, so l = 0.30 to 0.48 V follows vov of mb and the shunt
+XNRb2 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
+XNRb3 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
+XNRb4 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
+XNFLb1 fb rb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ follower in weak inversion, so l follows xnr
+XNFLb2 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
+XNFLb3 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
+XNFLb4 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
 XNLb1 inb_p fb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ shunt, vdsat 0.15 V at 500 uA, 476 um2 in four units for matching
 XNLb2 inb_p fsb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit
 XNLb3 inb_p fsb vss vss sky130_fd_pr__nfet_01v8 W=85 L=1.4 nf=10 $ switched unit

@@ -8,10 +8,10 @@ if {[llength $argv] != 1} {
 }
 
 # unit sizes, in um
-set feed   {W=32 L=2 nf=2}
+set feed   {W=64 L=1 nf=4}
 set feedmodel pfet_01v8
-set level  {W=1 L=8 nf=1}
-set follow {W=5 L=0.5 nf=1}
+set level  {W=1 L=3.5 nf=1}
+set follow {W=20 L=0.5 nf=4}
 set shunt  {W=85 L=1.4 nf=10}
 set loop   {W=10 L=2 nf=1}
 set lead   {W=22.2 L=22.2}
@@ -46,9 +46,9 @@ foreach side {a b} {
     # sinks and of the two diodes moves both squarers alike and leaves their coefficients matched
     set other isq[expr {$side eq "a" ? "b" : "a"}]
     group "squarer $side bias"
-    device "XPD$side $bias $bias vdd vdd sky130_fd_pr__$feedmodel $feed" "diode at i_b/4, pin near 0.36 V at ss_cold"
+    device "XPD$side $bias $bias vdd vdd sky130_fd_pr__$feedmodel $feed" "diode at i_b/4, w/l 64, pin 0.49 V at ss_cold, room for the sink cascodes"
     for {set unit 1} {$unit <= 4} {incr unit} {
-        device "XPG1$side$unit g1$side [expr {$unit <= 2 ? $bias : $other}] vdd vdd sky130_fd_pr__$feedmodel $feed" [expr {$unit == 1 ? "4 units, i_b into mb1; regular vt for matching" : ($unit <= 2 ? "unit of i_b/4" : "unit of i_b/4, from the other squarer's diode")}]
+        device "XPG1$side$unit g1$side [expr {$unit <= 2 ? $bias : $other}] vdd vdd sky130_fd_pr__$feedmodel $feed" [expr {$unit == 1 ? "4 units, i_b into mb1; regular vt for matching, w/l 64 for vdsat 0.14 V at ss_hot" : ($unit <= 2 ? "unit of i_b/4" : "unit of i_b/4, from the other squarer's diode")}]
     }
     for {set unit 1} {$unit <= 4} {incr unit} {
         device "XPG2$side$unit g2$side [expr {$unit <= 2 ? $bias : $other}] vdd vdd sky130_fd_pr__$feedmodel $feed" [expr {$unit == 1 ? "4 units, i_b into mb2" : ($unit <= 2 ? "unit of i_b/4" : "unit of i_b/4, from the other squarer's diode")}]
@@ -58,8 +58,8 @@ foreach side {a b} {
     device "XPR$side r$side $bias vdd vdd sky130_fd_pr__$feedmodel $feed" "level diode bias"
 
     group "squarer $side level of l"
-    units NR$side r$side r$side rs$side vss nfet_01v8_lvt $level "narrow diode, its overdrive sets l near 0.5 V, so the shunt copy stays saturated as s swings"
-    units NFL$side f$side r$side rs$side $l nfet_01v8_lvt $follow "follower, wide so that l = overdrive of xnr"
+    units NR$side r$side r$side rs$side vss nfet_01v8_lvt $level "lvt as the loop at 4.4 times the density of mb, so l = 0.30 to 0.48 V follows vov of mb and the shunt"
+    units NFL$side f$side r$side rs$side $l nfet_01v8_lvt $follow "follower in weak inversion, so l follows xnr"
     units NL$side $l f$side fs$side vss nfet_01v8 $shunt "shunt, vdsat 0.15 V at 500 uA, 476 um2 in four units for matching"
     units NLC$side $s f$side fs$side vss nfet_01v8 $shunt "copy of xnl at s, so i1 - i2 is the net input"
 
