@@ -211,7 +211,7 @@ gates $names 0
 
 # level diodes
 set diodes {NRa1 1 NRa2 1 NRa3 1 NRa4 1 NRb1 1 NRb2 1 NRb3 1 NRb4 1}
-row 2.0 44.1 nfet_01v8_lvt 1 3.5 1.0 top $diodes
+row 2.0 44.1 nfet_01v8 1 2.5 1.0 top $diodes
 straps [dict keys $diodes] [stack {vss ra rb} 40.7 0.6] 0.3
 tapline p 0.0 42.0 42.9 40.7
 lines [stack {ra rsa rb rsb} 45.8 0.6] 0.3

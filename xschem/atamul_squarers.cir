@@ -16,10 +16,10 @@ XPSa ina_n isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ puts the followe
 XPRa ra isqa vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ level diode bias
 
 * squarer a level of l
-XNRa1 ra ra vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ lvt as the loop at 4.4 times the density of mb, so l = 0.30 to 0.48 V follows vov of mb and the shunt
-XNRa2 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
-XNRa3 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
-XNRa4 ra rsa vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
+XNRa1 ra ra vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 $ regular vt as the shunts, low overdrive, so l stays within 0.35 to 0.49 V over the corners
+XNRa2 ra rsa vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 $ switched unit
+XNRa3 ra rsa vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 $ switched unit
+XNRa4 ra rsa vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 $ switched unit
 XNFLa1 fa ra ina_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ follower in weak inversion, so l follows xnr
 XNFLa2 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
 XNFLa3 fa rsa ina_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
@@ -87,10 +87,10 @@ XPSb inb_n isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ puts the followe
 XPRb rb isqb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 $ level diode bias
 
 * squarer b level of l
-XNRb1 rb rb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ lvt as the loop at 4.4 times the density of mb, so l = 0.30 to 0.48 V follows vov of mb and the shunt
-XNRb2 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
-XNRb3 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
-XNRb4 rb rsb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=3.5 nf=1 $ switched unit
+XNRb1 rb rb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 $ regular vt as the shunts, low overdrive, so l stays within 0.35 to 0.49 V over the corners
+XNRb2 rb rsb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 $ switched unit
+XNRb3 rb rsb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 $ switched unit
+XNRb4 rb rsb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 $ switched unit
 XNFLb1 fb rb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ follower in weak inversion, so l follows xnr
 XNFLb2 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit
 XNFLb3 fb rsb inb_p vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 $ switched unit

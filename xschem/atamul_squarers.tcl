@@ -10,7 +10,7 @@ if {[llength $argv] != 1} {
 # unit sizes, in um
 set feed   {W=64 L=1 nf=4}
 set feedmodel pfet_01v8
-set level  {W=1 L=3.5 nf=1}
+set level  {W=1 L=2.5 nf=1}
 set follow {W=20 L=0.5 nf=4}
 set shunt  {W=85 L=1.4 nf=10}
 set loop   {W=10 L=2 nf=1}
@@ -58,7 +58,7 @@ foreach side {a b} {
     device "XPR$side r$side $bias vdd vdd sky130_fd_pr__$feedmodel $feed" "level diode bias"
 
     group "squarer $side level of l"
-    units NR$side r$side r$side rs$side vss nfet_01v8_lvt $level "lvt as the loop at 4.4 times the density of mb, so l = 0.30 to 0.48 V follows vov of mb and the shunt"
+    units NR$side r$side r$side rs$side vss nfet_01v8 $level "regular vt as the shunts, low overdrive, so l stays within 0.35 to 0.49 V over the corners"
     units NFL$side f$side r$side rs$side $l nfet_01v8_lvt $follow "follower in weak inversion, so l follows xnr"
     units NL$side $l f$side fs$side vss nfet_01v8 $shunt "shunt, vdsat 0.15 V at 500 uA, 476 um2 in four units for matching"
     units NLC$side $s f$side fs$side vss nfet_01v8 $shunt "copy of xnl at s, so i1 - i2 is the net input"
