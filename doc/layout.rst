@@ -171,7 +171,7 @@ The three matched groups are stacked on the left, with the pfet feeds at the top
 Rows and centroid order
 -----------------------
 
-Units are named after the schematic's instances without the leading X. Every loop unit is one finger of 10 by 2 um (nfet_01v8_lvt), every shunt unit ten fingers of 8.5 by 1.4 um (nfet_01v8) and every feed unit two fingers of 16 by 2 um (pfet_01v8). The units of a row are spaced by 0.5 um of diffusion and have the same orientation. Each row ends in a dummy of the same width and length on both sides, one finger for the loop and feed rows and two for the shunt rows. A dummy has its gate contact on the outer side, and its gate, source and drain are tied on metal1 to the guard ring beside it, so lvs drops it.
+Units are named after the schematic's instances without the leading X. Every loop unit is one finger of 10 by 2 um (nfet_01v8_lvt), every shunt unit ten fingers of 8.5 by 1.4 um (nfet_01v8) and every feed unit four fingers of 16 by 1 um (pfet_01v8). The units of a row are spaced by 0.5 um of diffusion and have the same orientation. Each row ends in a dummy of the same width and length on both sides, one finger for the loop and feed rows and two for the shunt rows. A dummy has its gate contact on the outer side, and its gate, source and drain are tied on metal1 to the guard ring beside it, so lvs drops it.
 
 The 32 loop units form two rows of 16. Each of the eight loop devices (MB1, M1, MB2 and M2 of each squarer) has two units in each row, at positions mirrored about the vertical centre line, so the centroid of every device is the centre of the array. The upper row is ABBA by groups of four, and the lower row is the upper one with A and B exchanged (BAAB). Positions are counted from the left, dummies excluded.
 
@@ -242,9 +242,9 @@ The ports are labelled on metal3 at the top end of their trunks, in the order of
 Checks
 ------
 
-The leaf has a configuration of its own, signoff/atamul_squarers.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/squarers_gain.sp, sinks I_B/4 from isqa and from isqb by ideal sources (I_B = 100 uA) and sets the high range (rng at vdd, rngb at 0 V). Squarer A gets I_X + I_G into ina_p against ina_n and squarer B gets I_X − I_G into inb_p against inb_n, as ideal push-pull currents on a common part of 36 uA into both nodes of each pair, as the conveyors deliver it. I_G is k·I_B for k = 0.5, 1 and 2, I_X runs over ±200 uA in 25 uA steps, and points with \|I_X\| + \|I_G\| above 4·I_B are skipped (none at this I_B), as is I_X = 0. Voltage sources hold suma and sumb 0.57 V under vdd. With D = 2(I_suma − I_sumb), the bench prints the worst \|(D(+I_X) − D(−I_X))/(2k·I_X) − 1\| over the amplitudes and the three k as gain_err_pct, the secant gain 2Δ(I_suma − I_sumb)/(k·ΔI_X) between I_X = −100 and +100 uA at k = 1 as slope_gain, and 2(I_suma − I_sumb) at I_X = 0 and k = 1 as offset_ua. The limit, 0.8 %, is the squarer pair's share of the gain budget in Atamul architecture, section Revision after the first cut.
+The leaf has a configuration of its own, signoff/atamul_squarers.toml, with the five corners of the specification and one row on the leaf alone. Its bench, benches/squarers_gain.sp, sinks I_B/4 from isqa and from isqb by ideal sources (I_B = 100 uA) and sets the high range (rng at vdd, rngb at 0 V). Squarer A gets I_X + I_G into ina_p against ina_n and squarer B gets I_X − I_G into inb_p against inb_n, as ideal push-pull currents on a common part of 36 uA into both nodes of each pair, as the conveyors deliver it. I_G is k·I_B for k = 0.5, 1 and 2, I_X runs over ±200 uA in 25 uA steps, and points with \|I_X\| + \|I_G\| above 4·I_B are skipped (none at this I_B), as is I_X = 0. Voltage sources hold suma and sumb 0.57 V under vdd. With D = 2(I_suma − I_sumb), the bench prints the worst \|(D(+I_X) − D(−I_X))/(2k·I_X) − 1\| over the amplitudes and the three k as gain_err_pct, the secant gain 2Δ(I_suma − I_sumb)/(k·ΔI_X) between I_X = −100 and +100 uA at k = 1 as slope_gain, and 2(I_suma − I_sumb) at I_X = 0 and k = 1 as offset_ua. The limit, 0.8 %, is the squarer pair's share of the gain budget in Atamul architecture, section Revision after the first cut.
 
-The figures below come from ``signoff run signoff/atamul_squarers.toml`` at commit 96a59cc, and the schematic column from ``signoff sim signoff/atamul_squarers.toml squarers_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_squarers.toml atamul_squarers`` writes the extracted netlist in seconds for a quick look.
+The figures below come from ``signoff run signoff/atamul_squarers.toml`` at commit a97f34c, and the schematic column from ``signoff sim signoff/atamul_squarers.toml squarers_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_squarers.toml atamul_squarers`` writes the extracted netlist in seconds for a quick look.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ The figures below come from ``signoff run signoff/atamul_squarers.toml`` at comm
    * - lvs
      - 126 devices and 12 ports match, in the port order of the configuration
    * - pex
-     - 2467 fF of wiring capacitance (capacitance only)
+     - 2669 fF of wiring capacitance (capacitance only)
    * - area
      - 138.83 by 174.50 um, 24226 um²
    * - faults
@@ -271,24 +271,34 @@ The figures below come from ``signoff run signoff/atamul_squarers.toml`` at comm
      - slope_gain, layout
      - offset_ua, layout
    * - tt
-     - 6.20 %
-     - 6.07 %
-     - 1.060
-     - 1.91 uA
+     - 4.71 %
+     - 4.59 %
+     - 1.045
+     - 1.96 uA
    * - ss_cold
-     - 9.40 %
-     - 9.24 %
-     - 1.093
-     - 2.35 uA
+     - 8.69 %
+     - 8.55 %
+     - 1.085
+     - 2.12 uA
    * - ff_hot
-     - 2.85 %
-     - 2.78 %
-     - 1.014
-     - 1.82 uA
+     - 3.40 %
+     - 3.44 %
+     - 0.993
+     - 1.96 uA
+   * - ss_hot
+     - 5.21 %
+     - 5.16 %
+     - 1.039
+     - 2.63 uA
+   * - ff_hot_low_supply
+     - 4.66 %
+     - 4.58 %
+     - 1.035
+     - 2.53 uA
 
 The row misses its limit at every corner, on the schematic as on the layout. The bench takes the gain at each \|I_X\| as the secant between −I_X and +I_X, so the offset between the sums that follows I_G, the squarers' linear term, stays out of it and is printed as offset_ua (at k = 1). What remains is the pair's γ, with I_B held at 100 uA at every corner, which the ibo copy takes out in the cell only at tt (note on the gain over the corners). The row stands on the pending list with these figures.
 
-The wiring capacitance of the layout is far above the schematic's estimated loads, which left the schematic when the leaf was drawn. The extracted figure is the whole capacitance of each net to every other net, the rails included. Of the 248 fF on ina_p, 59 fF lie to fa, across the 1 pF lead capacitor XLEADa, and 40 fF to ina_n.
+The wiring capacitance of the layout is far above the schematic's estimated loads, which left the schematic when the leaf was drawn. The extracted figure is the whole capacitance of each net to every other net, the rails included. Of the 269 fF on ina_p, 72 fF lie to fa, across the 1 pF lead capacitor XLEADa, and 40 fF to ina_n.
 
 .. list-table::
    :header-rows: 1
@@ -298,28 +308,28 @@ The wiring capacitance of the layout is far above the schematic's estimated load
      - Extracted
    * - ina_p, inb_p
      - 30 fF
-     - 248 fF, 249 fF
+     - 269 fF, 269 fF
    * - ina_n, inb_n
      - 30 fF
-     - 182 fF, 183 fF
+     - 187 fF, 188 fF
    * - fa, fb
      - 10 fF
-     - 178 fF, 169 fF
+     - 201 fF, 189 fF
    * - fsa, fsb
      - 10 fF
      - 174 fF, 166 fF
    * - g1a, g2a, g1b, g2b
      - 10 fF
-     - 139 to 144 fF
+     - 160 to 164 fF
    * - g1ba, g1ma, g2ba, g2ma and those of b
      - 5 fF
-     - 67 to 73 fF
+     - 66 to 73 fF
    * - ra, rb
      - 5 fF
-     - 107 fF, 96 fF
+     - 116 fF, 110 fF
    * - rsa, rsb
      - 5 fF
-     - 81 fF, 68 fF
+     - 85 fF, 71 fF
    * - suma, sumb
      - none
      - 48 fF, 49 fF
