@@ -1,9 +1,12 @@
 set top atamul_outmirror
 set output build/layout
 
-# coordinates in um: the gap between the units of a row and the pitch of the rows
+# coordinates in um: the gap between the units of a row, the finger width of the units
+# and the pitch of the rows
 set gap 0.5
-set rowpitch 6.6
+set finger 10
+set rowpitch [expr {$finger + 1.6}]
+set half [expr {$finger / 2.0}]
 
 source [file join [file dirname [info script]] kit.tcl]
 
@@ -56,14 +59,14 @@ proc row {x y model units} {
         set width [expr {$nf * 0.79 + 0.29}]
         set center [expr {$x + $width / 2}]
         if {[string match D* $name]} {
-            place $name $model 5 0.5 $nf $center $y 0 1
+            place $name $model $::finger 0.5 $nf $center $y 0 1
             lassign [columns $name outer] first
             set last [lindex [columns $name outer] end]
             set pad [lindex $::unit($name) 5]
-            rect m1 [expr {$first - 0.115}] [expr {$y - 2.5 - $pad - 0.115}] \
-                [expr {$last + 0.115}] [expr {$y - 2.4}]
+            rect m1 [expr {$first - 0.115}] [expr {$y - $::half - $pad - 0.115}] \
+                [expr {$last + 0.115}] [expr {$y - $::half + 0.1}]
         } else {
-            place $name $model 5 0.5 $nf $center $y
+            place $name $model $::finger 0.5 $nf $center $y
         }
         set x [expr {$x + $width + $::gap}]
     }
@@ -226,27 +229,27 @@ trunk vdd 62.95 1.0
 set right 51.67
 
 # rows of the sum b copies, ABA
-set y1 43.8
+set y1 71.3
 set y2 [expr {$y1 - $rowpitch}]
 row 1.2 $y1 pfet_01v8 {DB1L 2 XQB1 18 XQPB 18 XQB2 18 DB1R 2}
 row 1.2 $y2 pfet_01v8_lvt {DB2L 2 XQCB1 18 XQPCB 18 XQCB2 18 DB2R 2}
-ring n 0 [expr {$y2 - 3.8}] $right [expr {$y1 + 4.2}]
+ring n 0 [expr {$y2 - $half - 1.3}] $right [expr {$y1 + $half + 1.7}]
 
 # rows of the sum a copy and the gate load beside it
-set y3 28.0
+set y3 45.5
 set y4 [expr {$y3 - $rowpitch}]
 row 1.2 $y3 pfet_01v8 {DA1L 2 XQA 18 XQPA 18 XQDA 18 DA1R 2}
 row 1.2 $y4 pfet_01v8_lvt {DA2L 2 XQCA 18 XQPCA 18 DA2R 2}
-ring n 0 [expr {$y4 - 3.8}] $right [expr {$y3 + 4.2}]
-rect nwell -0.6 [expr {$y4 - 4.4}] [expr {$right + 0.6}] [expr {$y1 + 4.8}]
+ring n 0 [expr {$y4 - $half - 1.3}] $right [expr {$y3 + $half + 1.7}]
+rect nwell -0.6 [expr {$y4 - $half - 1.9}] [expr {$right + 0.6}] [expr {$y1 + $half + 2.3}]
 
 # rows of the sum a sinks, ABA
-set n1 3.8
+set n1 6.3
 set n2 [expr {$n1 + $rowpitch}]
 set left 33.18
 row 34.38 $n1 nfet_01v8 {DN1L 2 XNZ1 4 XND 4 XNZ2 4 DN1R 2}
 row 34.38 $n2 nfet_01v8 {DN2L 2 XNZC1 4 XNDC 4 XNZC2 4 DN2R 2}
-ring p $left [expr {$n1 - 3.8}] $right [expr {$n2 + 4.2}]
+ring p $left [expr {$n1 - $half - 1.3}] $right [expr {$n2 + $half + 1.7}]
 
 # straps and links of the sum b copies
 set supply [concat [both DB1L] [both DB1R] [columns XQB1 outer] [columns XQPB outer] [columns XQB2 outer]]
@@ -299,8 +302,8 @@ foreach name {XQA XQPA XQDA} {
 }
 
 # the source plane feeds every copy at the same points, so the units see equal drops
-rect m4 -0.6 [expr {$y4 - 3.8}] [expr {[trunkend vdd] + 0.25}] [expr {$y1 + 4.2}]
-foreach y {20 25 30 35 40 45} {
+rect m4 -0.6 [expr {$y4 - $half - 1.3}] [expr {[trunkend vdd] + 0.25}] [expr {$y1 + $half + 1.7}]
+foreach y {30 35 40 45 50 55 60 65 70 75} {
     via 3 [lindex $trunk(vdd) 0] $y
     lappend reach(vdd) $y
 }
@@ -347,29 +350,40 @@ rect m4 20.0 16.3 [trunkend fa] 16.9
 via 3 [lindex $trunk(fa) 0] 16.6
 lappend reach(fa) 16.6
 
-capacitor XLEADB 42.7 58.1
-rect m4 50.98 61.85 [trunkend sumb] 62.35
-via 3 [lindex $trunk(sumb) 0] 62.1
-lappend reach(sumb) 62.1
-rect m4 40.7 48.9 42.7 50.7
-rect m4 40.7 48.9 [trunkend fb] 49.5
-via 3 [lindex $trunk(fb) 0] 49.2
-lappend reach(fb) 49.2
+capacitor XLEADB 42.7 88.1
+rect m4 50.98 91.85 [trunkend sumb] 92.35
+via 3 [lindex $trunk(sumb) 0] 92.1
+lappend reach(sumb) 92.1
+rect m4 40.7 78.9 42.7 80.7
+rect m4 40.7 78.9 [trunkend fb] 79.5
+via 3 [lindex $trunk(fb) 0] 79.2
+lappend reach(fb) 79.2
 
 set nb 90.0
 set vb 91.0
 
-# nfet bias: mirrors of the 20 uA input, the fvf sinks and the long cascode diode
-biasrow 65.5 9.0 nfet_01v8 {XNFA 1 2 XN1 2 2 XNFB 1 2 XNV 2 2 XNE 1 2 XK 1 6}
+# drain of one single-finger device to the source of the next, on metal1 below both
+proc jumper {drain source y} {
+    set x1 [columns $drain inner]
+    set x2 [columns $source outer]
+    rect m1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x1 + 0.115}] [bottom $drain]
+    rect m1 [expr {$x2 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [bottom $source]
+    rect m1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
+}
+
+# nfet bias: mirrors of the 20 uA input, the fvf sinks and the nfet cascode replica
+biasrow 65.5 14.8 nfet_01v8 {XNFA 4 2 XN1 8 2 XNFB 4 2 XNV 8 2 XNE 4 2 XKB 0.6 0.5 XKT 3.8 0.5}
 bus {XNFA XN1 XNFB XNV XNE}
+bus {XKB XKT}
 diode XN1
-diode XK
+diode XKT
+jumper XKB XKT 10.6
 strip p 65.2 0.6 89.2 0.6
-foreach name {XNFA XN1 XNFB XNV XNE XK} {
+foreach name {XNFA XN1 XNFB XNV XNE XKB} {
     set x [columns $name outer]
     rect m1 [expr {$x - 0.115}] 0.6 [expr {$x + 0.115}] [bottom $name]
 }
-foreach {name net y} {XNFA fa 1.6 XN1 nb 2.5 XNFB fb 3.4 XNV vb 4.3 XNE vcp 5.2 XK vcn 6.1} {
+foreach {name net y} {XNFA fa 1.6 XN1 nb 2.5 XNFB fb 3.4 XNV vb 4.3 XNE vcp 5.2 XKT vcn 6.1} {
     set x [columns $name inner]
     drop $x [bottom $name] $y
     if {$net eq "nb" || $net eq "vb"} {
@@ -381,21 +395,22 @@ foreach {name net y} {XNFA fa 1.6 XN1 nb 2.5 XNFB fb 3.4 XNV vb 4.3 XNE vcp 5.2 
 via 1 65.5 0.6
 feed vss 0.6 65.7
 
-# pfet bias: the pin diode and its copies, the sense bias diode and the cascode bias diode
-rect nwell 64.5 11.5 78.0 28.7
-biasrow 65.5 27.5 pfet_01v8_lvt {XPI 4 1 XP1 4 1 XP2 2 1 XD 4 1.5}
-place XE pfet_01v8 10 1 1 76.31 22.5 1 0
+# pfet bias: the pin diode and its copies, the sense bias diode and the pfet cascode replica
+rect nwell 64.5 20.0 79.0 37.2
+biasrow 65.5 36.0 pfet_01v8_lvt {XPI 8 0.5 XP1 8 0.5 XP2 8 0.5 XD 4 1.5 XKP 0.8 0.5 XKC 8.5 0.5}
 bus {XPI XP1 XP2}
+bus {XKP XKC}
 diode XPI
 diode XD
-diode XE
-strip n 65.0 12.3 77.5 12.3
-strip n 65.0 12.3 65.0 27.5
-foreach name {XPI XP1 XP2 XD XE} {
+diode XKC
+jumper XKP XKC 26.8
+strip n 65.0 20.8 78.5 20.8
+strip n 65.0 20.8 65.0 36.0
+foreach name {XPI XP1 XP2 XD XKP} {
     set x [columns $name outer]
-    rect m1 [expr {$x - 0.115}] 12.3 [expr {$x + 0.115}] [bottom $name]
+    rect m1 [expr {$x - 0.115}] 20.8 [expr {$x + 0.115}] [bottom $name]
 }
-foreach {name net y} {XPI iom 13.3 XP1 nb 14.2 XP2 vcn 15.1 XD vb 16.0 XE vcp 16.9} {
+foreach {name net y} {XPI iom 21.8 XP1 nb 22.7 XP2 vcn 24.5 XD vb 23.6 XKC vcp 25.4} {
     set x [columns $name inner]
     drop $x [bottom $name] $y
     if {$net eq "nb" || $net eq "vb"} {
@@ -406,28 +421,28 @@ foreach {name net y} {XPI iom 13.3 XP1 nb 14.2 XP2 vcn 15.1 XD vb 16.0 XE vcp 16
         feed $net $y [expr {$x + 0.2}]
     }
 }
-via 1 65.5 12.3
-feed vdd 12.3 65.7
-link $nb 2.5 14.2
+via 1 65.5 20.8
+feed vdd 20.8 65.7
+link $nb 2.5 22.7
 
 # fvf sense devices, each in a well of its own tied to its source
-rect nwell 65.5 34.0 70.6 45.5
-rect nwell 71.9 34.0 77.0 45.5
-place XMCA pfet_01v8_lvt 10 0.5 4 68.425 39.5 1 0
-place XMCB pfet_01v8_lvt 10 0.5 4 74.025 39.5 1 0
-strip n 66.0 35.0 66.0 44.0
-strip n 76.45 35.0 76.45 44.0
-drop 66.0 35.0 31.0
-drop 76.45 35.0 32.8
-set ys [dict create suma 31.0 fa 31.9 sumb 32.8 fb 33.7]
+rect nwell 65.5 42.5 70.6 54.0
+rect nwell 71.9 42.5 77.0 54.0
+place XMCA pfet_01v8_lvt 10 0.5 4 68.425 48.0 1 0
+place XMCB pfet_01v8_lvt 10 0.5 4 74.025 48.0 1 0
+strip n 66.0 43.5 66.0 52.5
+strip n 76.45 43.5 76.45 52.5
+drop 66.0 43.5 39.5
+drop 76.45 43.5 41.3
+set ys [dict create suma 39.5 fa 40.4 sumb 41.3 fb 42.2]
 foreach {name source drain} {XMCA suma fa XMCB sumb fb} {
     foreach x [columns $name outer] { drop $x [bottom $name] [dict get $ys $source] }
     foreach x [columns $name inner] { drop $x [bottom $name] [dict get $ys $drain] }
 }
-feed suma 31.0 70.2
-feed fa 31.9 [expr {[lindex [columns XMCA inner] end] + 0.2}]
-feed sumb 32.8 76.65
-feed fb 33.7 [expr {[lindex [columns XMCB inner] end] + 0.2}]
+feed suma 39.5 70.2
+feed fa 40.4 [expr {[lindex [columns XMCA inner] end] + 0.2}]
+feed sumb 41.3 76.65
+feed fb 42.2 [expr {[lindex [columns XMCB inner] end] + 0.2}]
 lassign [pad XMCA] - y
 set x1 [expr {[lindex [fingers XMCA] 0] - 0.23}]
 rect m1 $x1 [expr {$y - 0.115}] 78.18 [expr {$y + 0.285}]
@@ -435,7 +450,7 @@ via 1 78.0 [expr {$y + 0.085}]
 track [expr {$y + 0.085}] 77.82 [expr {$vb + 0.25}]
 via 2 $vb [expr {$y + 0.085}]
 link $vb 4.3 [expr {$y + 0.085}]
-via 2 $vb 16.0
+via 2 $vb 23.6
 
 
 # channel trunks
@@ -451,7 +466,7 @@ set index 0
 foreach net {vdd vss iom suma sumb z} {
     incr index
     if {$net eq "iom"} {
-        box values [um 79.0] [um 13.05] [um 80.0] [um 13.55]
+        box values [um 79.0] [um 21.55] [um 80.0] [um 22.05]
         label iom c m2
     } else {
         lassign $trunk($net) x width
