@@ -397,7 +397,7 @@ feed vss 0.6 65.7
 
 # pfet bias: the pin diode and its copies, the sense bias diode and the pfet cascode replica
 rect nwell 64.5 20.0 79.0 37.2
-biasrow 65.5 36.0 pfet_01v8_lvt {XPI 8 0.5 XP1 8 0.5 XP2 8 0.5 XD 4 1.5 XKP 0.8 0.5 XKC 8.5 0.5}
+biasrow 65.5 36.0 pfet_01v8_lvt {XPI 8 0.5 XP1 8 0.5 XP2 8 0.5 XD 4 1.5 XKP 0.92 0.5 XKC 8.5 0.5}
 bus {XPI XP1 XP2}
 bus {XKP XKC}
 diode XPI
