@@ -10,7 +10,7 @@ The three matched groups are stacked on the left, with the sum B copies at the t
 Rows and centroid order
 -----------------------
 
-Every matched unit is one generated device of 5 by 0.5 um fingers, 18 fingers for a pfet unit and 4 for an nfet unit. The units of a row are spaced by 0.5 um of diffusion, so every source and drain column of the row lies on one 0.79 um grid. Each row ends in a dummy of two fingers of the same size on both sides. A dummy has its gate contact below and its gate, source and drain tied to the rail of its group, so lvs drops it.
+Every matched unit is one generated device of 10 by 0.5 um fingers, 18 fingers for a pfet unit and 4 for an nfet unit. The units of a row are spaced by 0.5 um of diffusion, so every source and drain column of the row lies on one 0.79 um grid. Each row ends in a dummy of two fingers of the same size on both sides. A dummy has its gate contact below and its gate, source and drain tied to the rail of its group, so lvs drops it.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ The outer columns of a unit are its sources and the inner columns its drains. Ea
 
 The source straps of the pfet source rows are fed from a metal4 plane over both pfet groups, through four via stacks in every unit at the same finger positions. The nfet sinks are fed the same way from a metal4 bar over their row. Every unit of a mirror thus sees the same connection to its rail, and no source current flows along a strap from one unit to the next. Note that wire resistance is not extracted (parasitics = "c"), so the simulations do not see this.
 
-The channel holds one trunk for each net that leaves a group, from left to right z, da, vcn, vcp, fb, fa, sumb, suma, vss and vdd. The straps and gate lines that leave a group end on their trunk with a via. The bias devices have one finger each, and their sources and drains drop on metal1 to metal2 tracks under their row, which run to the trunks. The bottom plate of each lead capacitor reaches its sum trunk through the contact column that the generator draws on the right of the plate, and the top plate reaches fa or fb on metal4.
+The channel holds one trunk for each net that leaves a group, from left to right z, da, vcn, vcp, fb, fa, sumb, suma, vss and vdd. The straps and gate lines that leave a group end on their trunk with a via. The bias devices have one finger each, and their sources and drains drop on metal1 to metal2 tracks under their row, which run to the trunks. In each cascode replica the triode device (XKB, XKP) sits left of its diode (XKT, XKC), and a metal1 jumper under both joins the drain of the one to the source of the other. The bottom plate of each lead capacitor reaches its sum trunk through the contact column that the generator draws on the right of the plate, and the top plate reaches fa or fb on metal4.
 
 Guard rings
 -----------
@@ -93,9 +93,9 @@ The ports are labelled in the top cell in the order of the schematic.
 Checks
 ------
 
-The leaf has a configuration of its own, signoff/atamul_outmirror.toml, with the three corners of the specification and one row on the leaf alone. Its bench, benches/outmirror_gain.sp, draws sums of 0.5 to 3.5·I_B (I_B = 100 uA) from suma and sumb in steps of 0.5·I_B, holds z at vdd/2 and draws 20 uA from iom, as the bias block does. For every pair of unequal sums it takes the gain between that pair and the swapped pair, (I_Z(a, b) − I_Z(b, a)) / (4(a − b)), so that the offset and the common-mode part drop out, and prints the worst error of that gain from one as gain_err_pct and I_Z at equal sums of 2·I_B as offset_ua. The limit, 0.2 %, is the output mirror's share of the gain budget in Atamul architecture, section Revision after the first cut.
+The leaf has a configuration of its own, signoff/atamul_outmirror.toml, with the five corners of the specification and one row on the leaf alone. Its bench, benches/outmirror_gain.sp, draws sums of 0.5 to 3.5·I_B (I_B = 100 uA) from suma and sumb in steps of 0.5·I_B, holds z at vdd/2 and draws 20 uA from iom, as the bias block does. For every pair of unequal sums it takes the gain between that pair and the swapped pair, (I_Z(a, b) − I_Z(b, a)) / (4(a − b)), so that the offset and the common-mode part drop out, and prints the worst error of that gain from one as gain_err_pct and I_Z at equal sums of 2·I_B as offset_ua. The limit, 0.2 %, is the output mirror's share of the gain budget in Atamul architecture, section Revision after the first cut.
 
-The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at commit 96a59cc, and the schematic column from ``signoff sim signoff/atamul_outmirror.toml outmirror_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_outmirror.toml atamul_outmirror`` writes the extracted netlist in seconds for a quick look.
+The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at commit 7107d62, and the schematic column from ``signoff sim signoff/atamul_outmirror.toml outmirror_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_outmirror.toml atamul_outmirror`` writes the extracted netlist in seconds for a quick look.
 
 .. list-table::
    :header-rows: 1
@@ -105,11 +105,11 @@ The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at com
    * - drc
      - zero errors in the kit's KLayout deck and in Magic's full rules. Antenna and density rules are not run.
    * - lvs
-     - match, with 34 devices and 19 nets
+     - match, with 34 devices and 21 nets
    * - pex
-     - 808.5 fF of wiring capacitance (capacitance only)
+     - 1185.2 fF of wiring capacitance (capacitance only)
    * - area
-     - 91.85 by 66.60 um, 6117.2 um²
+     - 91.85 by 96.60 um, 8872.7 um²
 
 .. list-table::
    :header-rows: 1
@@ -119,19 +119,27 @@ The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at com
      - gain_err_pct, schematic
      - offset_ua, layout
    * - tt
-     - 0.94 %
-     - 0.95 %
-     - 0.31 uA
+     - 0.67 %
+     - 0.65 %
+     - 0.63 uA
    * - ss_cold
-     - 1.00 %
-     - 1.01 %
-     - −0.19 uA
+     - 0.90 %
+     - 0.84 %
+     - 0.13 uA
    * - ff_hot
-     - 0.94 %
-     - 0.95 %
-     - 0.88 uA
+     - 0.57 %
+     - 0.56 %
+     - 1.10 uA
+   * - ss_hot
+     - 0.34 %
+     - 0.32 %
+     - 0.26 uA
+   * - ff_hot_low_supply
+     - 0.19 %
+     - 0.19 %
+     - 0.46 uA
 
-The row misses its limit at every corner, on the schematic as on the layout. The worst pairs hold one sum at 3.5·I_B. With the sums held about 0.57 V under vdd, which the squarer pair needs, the sum pickups' cascodes xqpca and xqpcb leave saturation (review runs, headroom), and the copies no longer follow the pickups exactly at large sums. With the sums about 0.75 V under vdd the same bench reads 0.15, 0.13 and 0.22 %, but the product error at ss_cold then rises to 4.5 %. The row stands on the pending list with these figures.
+The row misses its limit at four corners. The cascode gates come from replicas, not from loops, so the drains of the copies XQA and XQB1 sit 13 to 19 mV further from vdd than that of the pickup XQPA: the copy cascodes end at da and z, well below the sum nodes. The sum sources are 0.5 um long and run close to the edge of saturation at 3.5·I_B, where that difference becomes current in both copies, and the bench's gain is the mean of the two paths. The row stands on the pending list with these figures.
 
 The wiring capacitance of the layout is larger than the schematic's estimated loads. The extracted figure is the whole capacitance of each net to every other net, the rails included.
 
@@ -143,19 +151,19 @@ The wiring capacitance of the layout is larger than the schematic's estimated lo
      - Extracted
    * - suma, sumb
      - 20 fF
-     - 77 fF, 76 fF
+     - 90 fF, 94 fF
    * - fa, fb
      - 10 fF
-     - 93 fF, 95 fF
+     - 119 fF, 126 fF
    * - da
      - 10 fF
-     - 44 fF
+     - 66 fF
    * - z
      - 20 fF
-     - 55 fF
+     - 89 fF
    * - vcp, vcn, vb
      - 5 fF
-     - 99 fF, 25 fF, 20 fF
+     - 143 fF, 31 fF, 23 fF
 
 The whole cell, signoff/atamul.toml, simulates the output mirror from this layout. Mismatch has been simulated on the layout only in the whole cell's feedthrough rows. ``make layout-plot`` draws the figure above from the GDS.
 

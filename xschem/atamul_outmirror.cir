@@ -5,7 +5,7 @@ XP1 nb iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 $ copy of xpi into
 XN1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 $ nfet bias diode, 20 uA
 * sum level
 XNV vb nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 $ copy of xn1 through xd
-XD vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1.5 nf=1 $ holds the sum nodes 0.5 to 0.7 V under vdd through xmca
+XD vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1.5 nf=1 $ holds the sum nodes 0.5 to 0.75 V under vdd through xmca
 * pfet cascode bias
 XKP kp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.92 L=0.5 nf=1 $ in triode, its drop is the drain voltage of the sum sources
 XKC vcp vcp kp vdd sky130_fd_pr__pfet_01v8_lvt W=8.5 L=0.5 nf=1 $ replica of a cascode at its rest density

@@ -62,7 +62,7 @@ N 380 290 380 270 {lab=vdd}
 C {lab_pin.sym} 380 270 1 0 {name=l19 lab=vdd}
 N 380 320 400 320 {lab=vdd}
 C {lab_pin.sym} 400 320 2 0 {name=l20 lab=vdd}
-T {holds the sum nodes 0.5 to 0.7 V under vdd through xmca} 300 390 0 0 0.2 0.2 {layer=8}
+T {holds the sum nodes 0.5 to 0.75 V under vdd through xmca} 300 390 0 0 0.2 0.2 {layer=8}
 T {pfet cascode bias} 0 540 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=KP model=pfet_01v8_lvt spiceprefix=X W=0.92 L=0.5 nf=1 mult=1}
 N 20 670 20 690 {lab=kp}
