@@ -1,6 +1,6 @@
 .subckt atamul_outmirror vdd vss iom suma sumb z
 * bias input
-XPI iom iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 $ pin diode, 20 uA, keeps the pin near 0.8 V for the bias sink
+XPI iom iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 $ pin diode, 20 uA, holds the pin 0.5 to 0.7 V under vdd for the bias sink
 XP1 nb iom vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 $ copy of xpi into the nfet bias diode
 XN1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 $ nfet bias diode, 20 uA
 * sum level
@@ -18,7 +18,7 @@ XKB kn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 nf=1 $ in triode, its dro
 * has about 25 degrees of phase margin and i_z rings near 250 mhz.
 * pickup a
 XQPA pa fa vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=18 $ sum source, vov about 0.15 V at 2 ib
-XQPCA suma vcp pa vdd sky130_fd_pr__pfet_01v8_lvt W=180 L=0.5 nf=18 $ cascode
+XQPCA suma vcp pa vdd sky130_fd_pr__pfet_01v8_lvt W=180 L=0.5 nf=18 $ cascode, at the density of xkc
 XMCA fa vb suma suma sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 $ fvf sense, weak inversion at 10 uA, well on its source
 XNFA fa nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 $ fvf sink, half of xn1
 XLEADA fa suma sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 0.5 pf mim, zero near the suma pole

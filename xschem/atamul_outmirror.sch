@@ -21,7 +21,7 @@ N 20 -30 20 -50 {lab=vdd}
 C {lab_pin.sym} 20 -50 1 0 {name=l3 lab=vdd}
 N 20 0 40 0 {lab=vdd}
 C {lab_pin.sym} 40 0 2 0 {name=l4 lab=vdd}
-T {pin diode, 20 uA, keeps the pin near 0.8 V for the bias sink} -60 70 0 0 0.2 0.2 {layer=8}
+T {pin diode, 20 uA, holds the pin 0.5 to 0.7 V under vdd for the bias sink} -60 70 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=P1 model=pfet_01v8_lvt spiceprefix=X W=8 L=0.5 nf=1 mult=1}
 N 380 30 380 50 {lab=nb}
 C {lab_pin.sym} 380 50 3 0 {name=l5 lab=nb}
@@ -147,7 +147,7 @@ N 380 1890 380 1870 {lab=pa}
 C {lab_pin.sym} 380 1870 1 0 {name=l51 lab=pa}
 N 380 1920 400 1920 {lab=vdd}
 C {lab_pin.sym} 400 1920 2 0 {name=l52 lab=vdd}
-T {cascode} 300 1990 0 0 0.2 0.2 {layer=8}
+T {cascode, at the density of xkc} 300 1990 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1920 0 0 {name=MCA model=pfet_01v8_lvt spiceprefix=X W=40 L=0.5 nf=4 mult=1}
 N 740 1950 740 1970 {lab=fa}
 C {lab_pin.sym} 740 1970 3 0 {name=l53 lab=fa}
