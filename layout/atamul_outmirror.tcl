@@ -338,26 +338,33 @@ lappend reach(vss) [expr {$n1 - 1.5}]
 
 # lead capacitors: bottom plates reach the channel through the contact column on
 # their right, top plates from below or above
-set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 15.7 l 15.7]
+set plate 17.3
+set edge [expr {$plate / 2}]
+set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $plate l $plate]
 load $top
 
-capacitor XLEADA 22.0 7.6
-rect m4 30.28 12.85 [trunkend suma] 13.35
-via 3 [lindex $trunk(suma) 0] 13.1
-lappend reach(suma) 13.1
-rect m4 20.0 15.0 22.0 16.9
-rect m4 20.0 16.3 [trunkend fa] 16.9
-via 3 [lindex $trunk(fa) 0] 16.6
-lappend reach(fa) 16.6
+set x 20.25
+set y 9.6
+capacitor XLEADA $x $y
+rect m4 [expr {$x + $edge + 0.43}] [expr {$y + 5.25}] [trunkend suma] [expr {$y + 5.75}]
+via 3 [lindex $trunk(suma) 0] [expr {$y + 5.5}]
+lappend reach(suma) [expr {$y + 5.5}]
+rect m4 [expr {$x - 2.0}] [expr {$y + $edge - 0.45}] $x [expr {$y + $edge + 1.45}]
+rect m4 [expr {$x - 2.0}] [expr {$y + $edge + 0.85}] [trunkend fa] [expr {$y + $edge + 1.45}]
+via 3 [lindex $trunk(fa) 0] [expr {$y + $edge + 1.15}]
+lappend reach(fa) [expr {$y + $edge + 1.15}]
 
-capacitor XLEADB 42.7 88.1
-rect m4 50.98 91.85 [trunkend sumb] 92.35
-via 3 [lindex $trunk(sumb) 0] 92.1
-lappend reach(sumb) 92.1
-rect m4 40.7 78.9 42.7 80.7
-rect m4 40.7 78.9 [trunkend fb] 79.5
-via 3 [lindex $trunk(fb) 0] 79.2
-lappend reach(fb) 79.2
+# the top plate contact of XLEADB stays 0.9 um clear of the source plane below it
+set x 41.2
+set y [expr {$y1 + $half + 1.7 + 0.9 + 1.35 + $edge}]
+capacitor XLEADB $x $y
+rect m4 [expr {$x + $edge + 0.43}] [expr {$y + 3.75}] [trunkend sumb] [expr {$y + 4.25}]
+via 3 [lindex $trunk(sumb) 0] [expr {$y + 4.0}]
+lappend reach(sumb) [expr {$y + 4.0}]
+rect m4 [expr {$x - 2.0}] [expr {$y - $edge - 1.35}] $x [expr {$y - $edge + 0.45}]
+rect m4 [expr {$x - 2.0}] [expr {$y - $edge - 1.35}] [trunkend fb] [expr {$y - $edge - 0.75}]
+via 3 [lindex $trunk(fb) 0] [expr {$y - $edge - 1.05}]
+lappend reach(fb) [expr {$y - $edge - 1.05}]
 
 set nb 90.0
 set vb 91.0

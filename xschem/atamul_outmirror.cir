@@ -21,13 +21,13 @@ XQPA pa fa vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=18 $ sum source, vov a
 XQPCA suma vcp pa vdd sky130_fd_pr__pfet_01v8_lvt W=180 L=0.5 nf=18 $ cascode, at the density of xkc
 XMCA fa vb suma suma sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 $ fvf sense, weak inversion at 10 uA, well on its source
 XNFA fa nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 $ fvf sink, half of xn1
-XLEADA fa suma sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 0.5 pf mim, zero near the suma pole
+XLEADA fa suma sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 $ 0.6 pf mim, zero near the suma pole
 * pickup b
 XQPB pb fb vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=18 $ matched to xqpa
 XQPCB sumb vcp pb vdd sky130_fd_pr__pfet_01v8_lvt W=180 L=0.5 nf=18 $ matched to xqpca
 XMCB fb vb sumb sumb sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 $ matched to xmca
 XNFB fb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 $ fvf sink, half of xn1
-XLEADB fb sumb sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ matched to xleada
+XLEADB fb sumb sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 $ matched to xleada
 * sum a copy
 XQA qa fa vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=18 $ 1:1 copy of xqpa
 XQCA da vcp qa vdd sky130_fd_pr__pfet_01v8_lvt W=180 L=0.5 nf=18 $ drain of xqa tracks that of xqpa

@@ -168,12 +168,12 @@ C {lab_pin.sym} 1100 1970 3 0 {name=l59 lab=vss}
 N 1100 1920 1120 1920 {lab=vss}
 C {lab_pin.sym} 1120 1920 2 0 {name=l60 lab=vss}
 T {fvf sink, half of xn1} 1020 1990 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1920 0 0 {name=LEADA model=cap_mim_m3_1 spiceprefix=X W=15.7 L=15.7 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1920 0 0 {name=LEADA model=cap_mim_m3_1 spiceprefix=X W=17.3 L=17.3 MF=1}
 N 1440 1890 1440 1870 {lab=fa}
 C {lab_pin.sym} 1440 1870 1 0 {name=l61 lab=fa}
 N 1440 1950 1440 1970 {lab=suma}
 C {lab_pin.sym} 1440 1970 3 0 {name=l62 lab=suma}
-T {0.5 pf mim, zero near the suma pole} 1380 1990 0 0 0.2 0.2 {layer=8}
+T {0.6 pf mim, zero near the suma pole} 1380 1990 0 0 0.2 0.2 {layer=8}
 T {pickup b} 0 2140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2240 0 0 {name=QPB model=pfet_01v8 spiceprefix=X W=180 L=0.5 nf=18 mult=1}
 N 20 2270 20 2290 {lab=pb}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1100 2290 3 0 {name=l77 lab=vss}
 N 1100 2240 1120 2240 {lab=vss}
 C {lab_pin.sym} 1120 2240 2 0 {name=l78 lab=vss}
 T {fvf sink, half of xn1} 1020 2310 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2240 0 0 {name=LEADB model=cap_mim_m3_1 spiceprefix=X W=15.7 L=15.7 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2240 0 0 {name=LEADB model=cap_mim_m3_1 spiceprefix=X W=17.3 L=17.3 MF=1}
 N 1440 2210 1440 2190 {lab=fb}
 C {lab_pin.sym} 1440 2190 1 0 {name=l79 lab=fb}
 N 1440 2270 1440 2290 {lab=sumb}
