@@ -95,7 +95,7 @@ Checks
 
 The leaf has a configuration of its own, signoff/atamul_outmirror.toml, with the five corners of the specification and one row on the leaf alone. Its bench, benches/outmirror_gain.sp, draws sums of 0.5 to 3.5·I_B (I_B = 100 uA) from suma and sumb in steps of 0.5·I_B, holds z at vdd/2 and draws 20 uA from iom, as the bias block does. For every pair of unequal sums it takes the gain between that pair and the swapped pair, (I_Z(a, b) − I_Z(b, a)) / (4(a − b)), so that the offset and the common-mode part drop out, and prints the worst error of that gain from one as gain_err_pct and I_Z at equal sums of 2·I_B as offset_ua. The limit, 0.2 %, is the output mirror's share of the gain budget in Atamul architecture, section Revision after the first cut.
 
-The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at commit 7107d62, and the schematic column from ``signoff sim signoff/atamul_outmirror.toml outmirror_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_outmirror.toml atamul_outmirror`` writes the extracted netlist in seconds for a quick look.
+The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at commit ef08a02, and the schematic column from ``signoff sim signoff/atamul_outmirror.toml outmirror_gain --corner CORNER --schematic`` on the same tree. ``signoff extract signoff/atamul_outmirror.toml atamul_outmirror`` writes the extracted netlist in seconds for a quick look.
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +107,9 @@ The figures below come from ``signoff run signoff/atamul_outmirror.toml`` at com
    * - lvs
      - match, with 34 devices and 21 nets
    * - pex
-     - 1185.2 fF of wiring capacitance (capacitance only)
+     - 1196.6 fF of wiring capacitance (capacitance only)
    * - area
-     - 91.85 by 96.60 um, 8872.7 um²
+     - 91.85 by 97.96 um, 8997.6 um²
 
 .. list-table::
    :header-rows: 1
@@ -151,10 +151,10 @@ The wiring capacitance of the layout is larger than the schematic's estimated lo
      - Extracted
    * - suma, sumb
      - 20 fF
-     - 90 fF, 94 fF
+     - 96 fF, 100 fF
    * - fa, fb
      - 10 fF
-     - 119 fF, 126 fF
+     - 124 fF, 131 fF
    * - da
      - 10 fF
      - 66 fF

@@ -7,4 +7,4 @@ Cause. The pfet sum sources and their copies share one cascode gate, so their dr
 
 The error follows the sources' drain voltage. With the triode replica XKP at 0.8 um instead of 0.92 um, which gives the sources about 20 mV more, the same run reads 0.55, 0.60, 0.53, 0.26 and 0.17 % (commit f92cf14), but the z cascodes then miss the headroom row at ff_hot_low_supply.
 
-Change tried. None beyond the replicas. Longer cascodes or longer sources would cut the term, but either needs about four times the area of its row for the same vdsat, which the bandwidth row cannot spare at ss_hot (39.2 MHz against a present 39.1 MHz). A width trim of the copy cascodes would be a fixed ratio against an error that moves from 0.19 to 0.90 % over the corners.
+Change tried. None beyond the replicas. Longer cascodes or longer sources would cut the term, but either needs about four times the area of its row for the same vdsat, which the bandwidth row cannot spare at ss_hot (38.9 MHz on the extracted leaves, see the note on the step overshoot at ss_cold). A width trim of the copy cascodes would be a fixed ratio against an error that moves from 0.19 to 0.90 % over the corners.
