@@ -23,4 +23,4 @@ Change. The lead capacitor trades overshoot at ss_cold against bandwidth at ss_h
      - 9.22 %
      - 38.63 MHz
 
-The 0.75 pF row comes from the tree of commit ef08a02 with 19.2 um plates. The lead capacitors are 0.6 pF (commit ef08a02), which keeps the stability row and leaves the bandwidth at ss_hot 0.2 MHz under the 39.1 MHz of commit 918ea73. The nfet units cannot shrink, since they hold the headroom row at ss_cold, and a smaller unit also lowered the bandwidth (38.63 MHz at ss_hot on the schematic against 39.51 MHz).
+The 0.75 pF row comes from the tree of commit ef08a02 with 19.2 um plates. The lead capacitors are 0.6 pF (commit ef08a02), which keeps the stability row. The bandwidth then reads 38.88 MHz at ss_hot and 60.10 MHz at tt, against 39.13 and 61.41 MHz with the output mirror of commit 918ea73 in the same runs (``signoff sim signoff/atamul.toml ac --corner CORNER -j 1``, extracted leaves). The nfet units cannot shrink, since they hold the headroom row at ss_cold, and a smaller unit also lowered the bandwidth (38.63 MHz at ss_hot on the schematic against 39.51 MHz).
