@@ -9,23 +9,23 @@ Xic_diode ic ic vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=2 nf=8 $ 8 units of w=16
 * pfet bias sources
 Xbias_up yup ic vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=2 nf=6 $ 6 units, 15 ua through xlevel_up
 Xfeed_nbias nbias ic vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ 2 units into xnbias
-Xbias_bottom bottom_gate ic vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=2 nf=6 $ 6 units, 15 ua bottom follower bias
+Xbias_bottom bottom_gate ic vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=2 nf=6 $ 6 units, 15 ua bottom follower bias and bottom standing current
 Xfeed_ncascode ncascode ic vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 $ 1 unit into xdiode_ncascode
 Xfeed_nfollower nfollower ic vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 $ 1 unit into xdiode_nfollower
 
 * the pfet returns are 3 % wide because they run at a lower drain voltage than xic_diode.
-* a small cascode keeps their drain capacitance off the sense nodes. the top and bottom returns
-* are 3 units short, so each pickup keeps 7.5 ua when the output stage cuts its side off, and the
-* pickup cascode and bottom follower stay saturated. top and bottom copies carry the same 7.5 ua,
+* a small cascode keeps their drain capacitance off the sense nodes. the top return is 5 units
+* short of its follower bias and the bottom pickup has no return, so the top pickup keeps 12.5 ua
+* and the bottom pickup 15 ua when the output stage cuts its side off. the standing current sets
+* the low end of each pickup cascode's gate-source swing, so it is what keeps the cascodes
+* saturated at 1.62 v. the fold return brings the bottom copies back to the top copies' 12.5 ua,
 * which cancels in the squarers. the two standing currents must match to tens of na, because in
 * the g conveyor their difference reaches the squarers as a gain step between positive and negative k.
 * follower current returns
-Xreturn_top top_return ic vdd vdd sky130_fd_pr__pfet_01v8 W=65.9 L=2 nf=4 $ 4 units plus 3 %, 3 units short of xbias_top
+Xreturn_top top_return ic vdd vdd sky130_fd_pr__pfet_01v8 W=32.95 L=2 nf=2 $ 2 units plus 3 %, 5 units short of xbias_top
 Xreturn_top_cascode top_sense pcascode top_return vdd sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 $ minimum size, keeps top_sense light
-Xreturn_fold fold_return ic vdd vdd sky130_fd_pr__pfet_01v8 W=115.4 L=2 nf=7 $ 7 units plus 3 %, matches xbias_fold
-Xreturn_fold_cascode fold_sense pcascode fold_return vdd sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 $ minimum size, keeps fold_sense light
-Xreturn_bottom bottom_return nbias vss vss sky130_fd_pr__nfet_01v8 W=49.6 L=4 nf=3 $ 3 units plus 3.3 %, 3 units short of xbias_bottom, matches the top standing current
-Xreturn_bottom_cascode bottom_sense ncascode bottom_return vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 $ minimum size, keeps bottom_sense light
+Xreturn_fold fold_return ic vdd vdd sky130_fd_pr__pfet_01v8 W=132.7 L=2 nf=8 $ 8 units plus 3.7 %, fold standing current equal to the top one at tt
+Xreturn_fold_cascode fold_sense pcascode fold_return vdd sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 $ small, keeps fold_sense light, wide enough for 20 ua
 
 * nfet bias master and sinks
 Xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 $ 2 units of w=16 l=4 at 2.5 ua, long for a low output conductance
@@ -36,13 +36,19 @@ Xbias_fold fold_gate nbias vss vss sky130_fd_pr__nfet_01v8 W=112 L=4 nf=7 $ 7 un
 Xfeed_pcascode pcascode nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 $ 1 unit out of xdiode_pcascode
 Xfeed_pfollower pfollower nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 $ 1 unit out of xdiode_pfollower
 
+* each cascode line is a diode at its cascode's full-scale density over a triode device, as the
+* sink cascode line of the bias block, so that the line follows the cascode's own gate-source
+* voltage over the corners. the pfet follower diode is short like the followers, so that it moves
+* with them between ss and ff.
 * level diodes
-Xdiode_pcascode pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 $ strong inversion, top_drain 0.43 v below vdd at tt
-Xdiode_pfollower pfollower pfollower vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=3 nf=1 $ lvt like the flipped followers, top_sense 0.64 v below vdd
-Xdiode_ncascode ncascode ncascode vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=3.4 nf=1 $ strong inversion, bottom_drain near 0.26 v
-Xdiode_nfollower nfollower nfollower vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=7.4 nf=1 $ strong inversion, l splits the bottom_sense headroom between the follower and the cascode
+Xdiode_pcascode pcascode pcascode pcascode_source vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.35 nf=1 $ density of xtop_cascode at full scale
+Xtriode_pcascode pcascode_source pcascode vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1.8 nf=1 $ triode, adds the full-scale vdsat of xtop and margin
+Xdiode_pfollower pfollower pfollower vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.75 nf=1 $ lvt like the flipped followers, top_sense 0.52 v below vdd at tt
+Xdiode_ncascode ncascode ncascode ncascode_source vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.35 nf=1 $ density of xbottom_cascode at full scale
+Xtriode_ncascode ncascode_source ncascode vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=2 nf=1 $ triode, adds the full-scale vdsat of xbottom and margin
+Xdiode_nfollower nfollower nfollower vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=4 nf=1 $ strong inversion, bottom_sense near 0.31 v at tt
 
-* the level diodes drive their lines through 90 to 140 kohm. each line is held by about 1 pf,
+* the level diodes drive their lines through up to 140 kohm. each line is held by about 1 pf,
 * because otherwise the follower and cascode gates move with their sources and the pickups ring.
 * bias line decoupling
 Xdecouple_pcascode vdd pcascode vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=6 nf=4 $ mos capacitor, 120 um2
@@ -72,35 +78,35 @@ Xout_p3 bottom_sense ydown xio xio sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=8 $ 
 Xout_p4 bottom_sense ydown xio xio sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=8 $ unit of xlevel_down
 
 * top pickup
-Xtop top_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=0.85 nf=12 $ 116 um2 for the zero-input residue, vdsat near 0.19 v at full scale
-Xtop_cascode top_sense pcascode top_drain vdd sky130_fd_pr__pfet_01v8 W=72 L=0.35 nf=12 $ wide, so its gate-source swing over full scale stays small
-Xtop_follower top_gate pfollower top_sense top_sense sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=8 $ flipped follower, weak inversion for gm, well at source
+Xtop top_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 115 um2 for the zero-input residue, vdsat near 0.15 v at full scale
+Xtop_cascode top_sense pcascode top_drain vdd sky130_fd_pr__pfet_01v8 W=216 L=0.35 nf=36 $ wide, so its gate-source swing over full scale stays small
+Xtop_follower top_gate pfollower top_sense top_sense sky130_fd_pr__pfet_01v8_lvt W=96 L=0.35 nf=24 $ flipped follower, wide for a low vdsat, well at source
 
 * the copy cascodes are 11 % narrower than the pickup cascodes to offset the drain-induced shift
 * that their lower drain voltage (the pin) gives them.
 * top copies
-Xzta zta_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=0.85 nf=12 $ 1:1 with xtop
-Xzta_cascode zta pcascode zta_drain vdd sky130_fd_pr__pfet_01v8 W=64 L=0.35 nf=12 $ 0.89 of xtop_cascode
-Xztb ztb_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=0.85 nf=12 $ 1:1 with xtop
-Xztb_cascode ztb pcascode ztb_drain vdd sky130_fd_pr__pfet_01v8 W=64 L=0.35 nf=12 $ 0.89 of xtop_cascode
+Xzta zta_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 1:1 with xtop
+Xzta_cascode zta pcascode zta_drain vdd sky130_fd_pr__pfet_01v8 W=192 L=0.35 nf=36 $ 0.89 of xtop_cascode
+Xztb ztb_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 1:1 with xtop
+Xztb_cascode ztb pcascode ztb_drain vdd sky130_fd_pr__pfet_01v8 W=192 L=0.35 nf=36 $ 0.89 of xtop_cascode
 
 * bottom pickup
-Xbottom bottom_drain bottom_gate vss vss sky130_fd_pr__nfet_01v8 W=112 L=0.7 nf=16 $ w/l 160 for a low knee at full scale, 78 um2 for matching
-Xbottom_cascode bottom_sense ncascode bottom_drain vss sky130_fd_pr__nfet_01v8 W=48 L=0.35 nf=12 $ wide, so its gate-source swing over full scale stays small
-Xbottom_follower bottom_gate nfollower bottom_sense vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 $ flipped follower, weak inversion for gm
+Xbottom bottom_drain bottom_gate vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=16 $ w/l 320 for a low knee at full scale, 80 um2 for matching
+Xbottom_cascode bottom_sense ncascode bottom_drain vss sky130_fd_pr__nfet_01v8 W=192 L=0.35 nf=48 $ wide, so its gate-source swing over full scale stays small
+Xbottom_follower bottom_gate nfollower bottom_sense vss sky130_fd_pr__nfet_01v8 W=96 L=0.3 nf=24 $ flipped follower, wide for a low vdsat
 
 * fold
-Xcopy copy_drain bottom_gate vss vss sky130_fd_pr__nfet_01v8 W=112 L=0.7 nf=16 $ 1:1 with xbottom
-Xcopy_cascode fold_sense ncascode copy_drain vss sky130_fd_pr__nfet_01v8 W=42.8 L=0.35 nf=12 $ 0.89 of xbottom_cascode, as for the pfet copies
-Xfold fold_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=0.85 nf=12 $ same as xtop
-Xfold_cascode fold_sense pcascode fold_drain vdd sky130_fd_pr__pfet_01v8 W=72 L=0.35 nf=12 $ same as xtop_cascode
-Xfold_follower fold_gate pfollower fold_sense fold_sense sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=8 $ same as xtop_follower
+Xcopy copy_drain bottom_gate vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=16 $ 1:1 with xbottom
+Xcopy_cascode fold_sense ncascode copy_drain vss sky130_fd_pr__nfet_01v8 W=171.2 L=0.35 nf=48 $ 0.89 of xbottom_cascode, as for the pfet copies
+Xfold fold_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ same as xtop
+Xfold_cascode fold_sense pcascode fold_drain vdd sky130_fd_pr__pfet_01v8 W=216 L=0.35 nf=36 $ same as xtop_cascode
+Xfold_follower fold_gate pfollower fold_sense fold_sense sky130_fd_pr__pfet_01v8_lvt W=96 L=0.35 nf=24 $ same as xtop_follower
 
 * bottom copies
-Xzba zba_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=0.85 nf=12 $ 1:1 with xfold
-Xzba_cascode zba pcascode zba_drain vdd sky130_fd_pr__pfet_01v8 W=64 L=0.35 nf=12 $ 0.89 of xfold_cascode
-Xzbb zbb_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=0.85 nf=12 $ 1:1 with xfold
-Xzbb_cascode zbb pcascode zbb_drain vdd sky130_fd_pr__pfet_01v8 W=64 L=0.35 nf=12 $ 0.89 of xfold_cascode
+Xzba zba_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 1:1 with xfold
+Xzba_cascode zba pcascode zba_drain vdd sky130_fd_pr__pfet_01v8 W=192 L=0.35 nf=36 $ 0.89 of xfold_cascode
+Xzbb zbb_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 1:1 with xfold
+Xzbb_cascode zbb pcascode zbb_drain vdd sky130_fd_pr__pfet_01v8 W=192 L=0.35 nf=36 $ 0.89 of xfold_cascode
 
 * the gate loads put the pickup crossover well below the poles at the sense and cascode nodes.
 * without them the pickups of the first cut had 46 to 64 degrees of phase margin.
@@ -122,11 +128,13 @@ cw_bottom_gate bottom_gate vss 5f $ two gates side by side
 cw_top_sense top_sense vss 20f $ route plus the xtop_follower n-well
 cw_fold_sense fold_sense vss 20f $ route plus the xfold_follower n-well
 cw_bottom_sense bottom_sense vss 5f $ short local net
-cw_pcascode pcascode vss 20f $ bias line to six cascodes
+cw_pcascode pcascode vss 20f $ bias line to eight cascodes
+cw_pcascode_source pcascode_source vss 2f $ local
 cw_pfollower pfollower vss 10f $ bias line to two followers
-cw_ncascode ncascode vss 10f $ bias line to three cascodes
+cw_ncascode ncascode vss 10f $ bias line to two cascodes
+cw_ncascode_source ncascode_source vss 2f $ local
 cw_nfollower nfollower vss 5f $ short bias line
-cw_nbias nbias vss 10f $ bias line to seven sinks
+cw_nbias nbias vss 10f $ bias line to six sinks
 cw_ic ic vss 20f $ bias line from the bias block
 cw_zta zta vss 10f $ route to the squarer
 cw_ztb ztb vss 10f $ route to the squarer
