@@ -9,14 +9,14 @@ Xic_diode ic ic vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=2 nf=8 $ 8 units of w=16
 * pfet bias sources
 Xbias_up yup ic vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=2 nf=6 $ 6 units, 15 ua through xlevel_up
 Xfeed_nbias nbias ic vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=2 $ 2 units into xnbias
-Xbias_bottom bottom_gate ic vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=2 nf=6 $ 6 units, 15 ua bottom follower bias and bottom standing current
+Xbias_bottom bottom_gate ic vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=2 nf=8 $ 8 units, 20 ua bottom follower bias and bottom standing current
 Xfeed_ncascode ncascode ic vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 $ 1 unit into xdiode_ncascode
 Xfeed_nfollower nfollower ic vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 $ 1 unit into xdiode_nfollower
 
 * the pfet returns are 3 % wide because they run at a lower drain voltage than xic_diode.
 * a small cascode keeps their drain capacitance off the sense nodes. the top return is 5 units
 * short of its follower bias and the bottom pickup has no return, so the top pickup keeps 12.5 ua
-* and the bottom pickup 15 ua when the output stage cuts its side off. the standing current sets
+* and the bottom pickup 20 ua when the output stage cuts its side off. the standing current sets
 * the low end of each pickup cascode's gate-source swing, so it is what keeps the cascodes
 * saturated at 1.62 v. the fold return brings the bottom copies back to the top copies' 12.5 ua,
 * which cancels in the squarers. the two standing currents must match to tens of na, because in
@@ -24,8 +24,8 @@ Xfeed_nfollower nfollower ic vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 $ 1 u
 * follower current returns
 Xreturn_top top_return ic vdd vdd sky130_fd_pr__pfet_01v8 W=32.95 L=2 nf=2 $ 2 units plus 3 %, 5 units short of xbias_top
 Xreturn_top_cascode top_sense pcascode top_return vdd sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 $ minimum size, keeps top_sense light
-Xreturn_fold fold_return ic vdd vdd sky130_fd_pr__pfet_01v8 W=132.7 L=2 nf=8 $ 8 units plus 3.7 %, fold standing current equal to the top one at tt
-Xreturn_fold_cascode fold_sense pcascode fold_return vdd sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 $ small, keeps fold_sense light, wide enough for 20 ua
+Xreturn_fold fold_return ic vdd vdd sky130_fd_pr__pfet_01v8 W=165.6 L=2 nf=10 $ 10 units plus 3.5 %, fold standing current equal to the top one at tt
+Xreturn_fold_cascode fold_sense pcascode fold_return vdd sky130_fd_pr__pfet_01v8 W=12 L=0.35 nf=3 $ small, keeps fold_sense light, wide enough for 25 ua
 
 * nfet bias master and sinks
 Xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 $ 2 units of w=16 l=4 at 2.5 ua, long for a low output conductance
@@ -46,7 +46,7 @@ Xtriode_pcascode pcascode_source pcascode vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=
 Xdiode_pfollower pfollower pfollower vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.75 nf=1 $ lvt like the flipped followers, top_sense 0.52 v below vdd at tt
 Xdiode_ncascode ncascode ncascode ncascode_source vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.35 nf=1 $ density of xbottom_cascode at full scale
 Xtriode_ncascode ncascode_source ncascode vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=2 nf=1 $ triode, adds the full-scale vdsat of xbottom and margin
-Xdiode_nfollower nfollower nfollower vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=4 nf=1 $ strong inversion, bottom_sense near 0.31 v at tt
+Xdiode_nfollower nfollower nfollower vss vss sky130_fd_pr__nfet_01v8 W=0.565 L=4 nf=1 $ strong inversion, bottom_sense near 0.31 v at tt
 
 * the level diodes drive their lines through up to 140 kohm. each line is held by about 1 pf,
 * because otherwise the follower and cascode gates move with their sources and the pickups ring.

@@ -48,7 +48,7 @@ C {lab_pin.sym} 380 910 1 0 {name=l11 lab=vdd}
 N 380 960 400 960 {lab=vdd}
 C {lab_pin.sym} 400 960 2 0 {name=l12 lab=vdd}
 T {2 units into xnbias} 300 1030 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 720 960 0 0 {name=bias_bottom model=pfet_01v8 spiceprefix=X W=96 L=2 nf=6 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 720 960 0 0 {name=bias_bottom model=pfet_01v8 spiceprefix=X W=128 L=2 nf=8 mult=1}
 N 740 990 740 1010 {lab=bottom_gate}
 C {lab_pin.sym} 740 1010 3 0 {name=l13 lab=bottom_gate}
 N 700 960 680 960 {lab=ic}
@@ -57,7 +57,7 @@ N 740 930 740 910 {lab=vdd}
 C {lab_pin.sym} 740 910 1 0 {name=l15 lab=vdd}
 N 740 960 760 960 {lab=vdd}
 C {lab_pin.sym} 760 960 2 0 {name=l16 lab=vdd}
-T {6 units, 15 ua bottom follower bias and bottom standing current} 660 1030 0 0 0.2 0.2 {layer=8}
+T {8 units, 20 ua bottom follower bias and bottom standing current} 660 1030 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 960 0 0 {name=feed_ncascode model=pfet_01v8 spiceprefix=X W=16 L=2 nf=1 mult=1}
 N 1100 990 1100 1010 {lab=ncascode}
 C {lab_pin.sym} 1100 1010 3 0 {name=l17 lab=ncascode}
@@ -81,7 +81,7 @@ T {1 unit into xdiode_nfollower} 1380 1030 0 0 0.2 0.2 {layer=8}
 T {the pfet returns are 3 % wide because they run at a lower drain voltage than xic_diode.} 0 1180 0 0 0.4 0.4 {}
 T {a small cascode keeps their drain capacitance off the sense nodes. the top return is 5 units} 0 1500 0 0 0.4 0.4 {}
 T {short of its follower bias and the bottom pickup has no return, so the top pickup keeps 12.5 ua} 0 1820 0 0 0.4 0.4 {}
-T {and the bottom pickup 15 ua when the output stage cuts its side off. the standing current sets} 0 2140 0 0 0.4 0.4 {}
+T {and the bottom pickup 20 ua when the output stage cuts its side off. the standing current sets} 0 2140 0 0 0.4 0.4 {}
 T {the low end of each pickup cascode's gate-source swing, so it is what keeps the cascodes} 0 2460 0 0 0.4 0.4 {}
 T {saturated at 1.62 v. the fold return brings the bottom copies back to the top copies' 12.5 ua,} 0 2780 0 0 0.4 0.4 {}
 T {which cancels in the squarers. the two standing currents must match to tens of na, because in} 0 3100 0 0 0.4 0.4 {}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 380 3790 1 0 {name=l31 lab=top_return}
 N 380 3840 400 3840 {lab=vdd}
 C {lab_pin.sym} 400 3840 2 0 {name=l32 lab=vdd}
 T {minimum size, keeps top_sense light} 300 3910 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 720 3840 0 0 {name=return_fold model=pfet_01v8 spiceprefix=X W=132.7 L=2 nf=8 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 720 3840 0 0 {name=return_fold model=pfet_01v8 spiceprefix=X W=165.6 L=2 nf=10 mult=1}
 N 740 3870 740 3890 {lab=fold_return}
 C {lab_pin.sym} 740 3890 3 0 {name=l33 lab=fold_return}
 N 700 3840 680 3840 {lab=ic}
@@ -116,8 +116,8 @@ N 740 3810 740 3790 {lab=vdd}
 C {lab_pin.sym} 740 3790 1 0 {name=l35 lab=vdd}
 N 740 3840 760 3840 {lab=vdd}
 C {lab_pin.sym} 760 3840 2 0 {name=l36 lab=vdd}
-T {8 units plus 3.7 %, fold standing current equal to the top one at tt} 660 3910 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 3840 0 0 {name=return_fold_cascode model=pfet_01v8 spiceprefix=X W=8 L=0.35 nf=2 mult=1}
+T {10 units plus 3.5 %, fold standing current equal to the top one at tt} 660 3910 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 3840 0 0 {name=return_fold_cascode model=pfet_01v8 spiceprefix=X W=12 L=0.35 nf=3 mult=1}
 N 1100 3870 1100 3890 {lab=fold_sense}
 C {lab_pin.sym} 1100 3890 3 0 {name=l37 lab=fold_sense}
 N 1060 3840 1040 3840 {lab=pcascode}
@@ -126,7 +126,7 @@ N 1100 3810 1100 3790 {lab=fold_return}
 C {lab_pin.sym} 1100 3790 1 0 {name=l39 lab=fold_return}
 N 1100 3840 1120 3840 {lab=vdd}
 C {lab_pin.sym} 1120 3840 2 0 {name=l40 lab=vdd}
-T {small, keeps fold_sense light, wide enough for 20 ua} 1020 3910 0 0 0.2 0.2 {layer=8}
+T {small, keeps fold_sense light, wide enough for 25 ua} 1020 3910 0 0 0.2 0.2 {layer=8}
 T {nfet bias master and sinks} 0 4060 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4160 0 0 {name=nbias model=nfet_01v8 spiceprefix=X W=32 L=4 nf=2 mult=1}
 N 20 4130 20 4110 {lab=nbias}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1460 5810 3 0 {name=l87 lab=vss}
 N 1460 5760 1480 5760 {lab=vss}
 C {lab_pin.sym} 1480 5760 2 0 {name=l88 lab=vss}
 T {triode, adds the full-scale vdsat of xbottom and margin} 1380 5830 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 5760 0 0 {name=diode_nfollower model=nfet_01v8 spiceprefix=X W=0.6 L=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 5760 0 0 {name=diode_nfollower model=nfet_01v8 spiceprefix=X W=0.565 L=4 nf=1 mult=1}
 N 1820 5730 1820 5710 {lab=nfollower}
 C {lab_pin.sym} 1820 5710 1 0 {name=l89 lab=nfollower}
 N 1780 5760 1760 5760 {lab=nfollower}
