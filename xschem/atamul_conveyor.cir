@@ -41,7 +41,7 @@ Xfeed_pfollower pfollower nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 $ 
 * voltage over the corners. the pfet follower diode is short like the followers, so that it moves
 * with them between ss and ff.
 * level diodes
-Xdiode_pcascode pcascode pcascode pcascode_source vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.35 nf=1 $ density of xtop_cascode at full scale
+Xdiode_pcascode pcascode pcascode pcascode_source vdd sky130_fd_pr__pfet_01v8 W=1.66 L=0.35 nf=1 $ density of xtop_cascode at full scale
 Xtriode_pcascode pcascode_source pcascode vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1.8 nf=1 $ triode, adds the full-scale vdsat of xtop and margin
 Xdiode_pfollower pfollower pfollower vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.75 nf=1 $ lvt like the flipped followers, top_sense 0.52 v below vdd at tt
 Xdiode_ncascode ncascode ncascode ncascode_source vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.35 nf=1 $ density of xbottom_cascode at full scale
@@ -79,16 +79,16 @@ Xout_p4 bottom_sense ydown xio xio sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=8 $ 
 
 * top pickup
 Xtop top_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 115 um2 for the zero-input residue, vdsat near 0.15 v at full scale
-Xtop_cascode top_sense pcascode top_drain vdd sky130_fd_pr__pfet_01v8 W=216 L=0.35 nf=36 $ wide, so its gate-source swing over full scale stays small
+Xtop_cascode top_sense pcascode top_drain vdd sky130_fd_pr__pfet_01v8 W=144 L=0.35 nf=24 $ wide, so its gate-source swing over full scale stays small
 Xtop_follower top_gate pfollower top_sense top_sense sky130_fd_pr__pfet_01v8_lvt W=96 L=0.35 nf=24 $ flipped follower, wide for a low vdsat, well at source
 
 * the copy cascodes are 11 % narrower than the pickup cascodes to offset the drain-induced shift
 * that their lower drain voltage (the pin) gives them.
 * top copies
 Xzta zta_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 1:1 with xtop
-Xzta_cascode zta pcascode zta_drain vdd sky130_fd_pr__pfet_01v8 W=192 L=0.35 nf=36 $ 0.89 of xtop_cascode
+Xzta_cascode zta pcascode zta_drain vdd sky130_fd_pr__pfet_01v8 W=128 L=0.35 nf=24 $ 0.89 of xtop_cascode
 Xztb ztb_drain top_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 1:1 with xtop
-Xztb_cascode ztb pcascode ztb_drain vdd sky130_fd_pr__pfet_01v8 W=192 L=0.35 nf=36 $ 0.89 of xtop_cascode
+Xztb_cascode ztb pcascode ztb_drain vdd sky130_fd_pr__pfet_01v8 W=128 L=0.35 nf=24 $ 0.89 of xtop_cascode
 
 * bottom pickup
 Xbottom bottom_drain bottom_gate vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=16 $ w/l 320 for a low knee at full scale, 80 um2 for matching
@@ -99,19 +99,19 @@ Xbottom_follower bottom_gate nfollower bottom_sense vss sky130_fd_pr__nfet_01v8 
 Xcopy copy_drain bottom_gate vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=16 $ 1:1 with xbottom
 Xcopy_cascode fold_sense ncascode copy_drain vss sky130_fd_pr__nfet_01v8 W=171.2 L=0.35 nf=48 $ 0.89 of xbottom_cascode, as for the pfet copies
 Xfold fold_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ same as xtop
-Xfold_cascode fold_sense pcascode fold_drain vdd sky130_fd_pr__pfet_01v8 W=216 L=0.35 nf=36 $ same as xtop_cascode
+Xfold_cascode fold_sense pcascode fold_drain vdd sky130_fd_pr__pfet_01v8 W=144 L=0.35 nf=24 $ same as xtop_cascode
 Xfold_follower fold_gate pfollower fold_sense fold_sense sky130_fd_pr__pfet_01v8_lvt W=96 L=0.35 nf=24 $ same as xtop_follower
 
 * bottom copies
 Xzba zba_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 1:1 with xfold
-Xzba_cascode zba pcascode zba_drain vdd sky130_fd_pr__pfet_01v8 W=192 L=0.35 nf=36 $ 0.89 of xfold_cascode
+Xzba_cascode zba pcascode zba_drain vdd sky130_fd_pr__pfet_01v8 W=128 L=0.35 nf=24 $ 0.89 of xfold_cascode
 Xzbb zbb_drain fold_gate vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.6 nf=12 $ 1:1 with xfold
-Xzbb_cascode zbb pcascode zbb_drain vdd sky130_fd_pr__pfet_01v8 W=192 L=0.35 nf=36 $ 0.89 of xfold_cascode
+Xzbb_cascode zbb pcascode zbb_drain vdd sky130_fd_pr__pfet_01v8 W=128 L=0.35 nf=24 $ 0.89 of xfold_cascode
 
 * the gate loads put the pickup crossover well below the poles at the sense and cascode nodes.
 * without them the pickups of the first cut had 46 to 64 degrees of phase margin.
 * pickup gate loads
-Xdamping_top vdd top_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9 L=1.5 nf=2 $ mos capacitor, about 100 ff, lvt stays inverted at ss_cold
+Xdamping_top vdd top_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=1.5 nf=16 $ mos capacitor, about 800 ff, holds the step overshoot of the wide pickup, lvt stays inverted at ss_cold
 Xdamping_fold vdd fold_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 nf=4 $ mos capacitor, about 250 ff, fold adds to the bottom path
 Xdamping_bottom vss bottom_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=30 L=1.5 nf=4 $ mos capacitor, about 300 ff, the fastest pickup
 

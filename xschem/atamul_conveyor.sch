@@ -203,7 +203,7 @@ T {sink cascode line of the bias block, so that the line follows the cascode's o
 T {voltage over the corners. the pfet follower diode is short like the followers, so that it moves} 0 5020 0 0 0.4 0.4 {}
 T {with them between ss and ff.} 0 5340 0 0 0.4 0.4 {}
 T {level diodes} 0 5660 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5760 0 0 {name=diode_pcascode model=pfet_01v8 spiceprefix=X W=2.5 L=0.35 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5760 0 0 {name=diode_pcascode model=pfet_01v8 spiceprefix=X W=1.66 L=0.35 nf=1 mult=1}
 N 20 5790 20 5810 {lab=pcascode}
 C {lab_pin.sym} 20 5810 3 0 {name=l69 lab=pcascode}
 N -20 5760 -40 5760 {lab=pcascode}
@@ -452,7 +452,7 @@ C {lab_pin.sym} 20 8590 1 0 {name=l163 lab=vdd}
 N 20 8640 40 8640 {lab=vdd}
 C {lab_pin.sym} 40 8640 2 0 {name=l164 lab=vdd}
 T {115 um2 for the zero-input residue, vdsat near 0.15 v at full scale} -60 8710 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 360 8640 0 0 {name=top_cascode model=pfet_01v8 spiceprefix=X W=216 L=0.35 nf=36 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 360 8640 0 0 {name=top_cascode model=pfet_01v8 spiceprefix=X W=144 L=0.35 nf=24 mult=1}
 N 380 8670 380 8690 {lab=top_sense}
 C {lab_pin.sym} 380 8690 3 0 {name=l165 lab=top_sense}
 N 340 8640 320 8640 {lab=pcascode}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 20 9550 1 0 {name=l175 lab=vdd}
 N 20 9600 40 9600 {lab=vdd}
 C {lab_pin.sym} 40 9600 2 0 {name=l176 lab=vdd}
 T {1:1 with xtop} -60 9670 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 360 9600 0 0 {name=zta_cascode model=pfet_01v8 spiceprefix=X W=192 L=0.35 nf=36 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 360 9600 0 0 {name=zta_cascode model=pfet_01v8 spiceprefix=X W=128 L=0.35 nf=24 mult=1}
 N 380 9630 380 9650 {lab=zta}
 C {lab_pin.sym} 380 9650 3 0 {name=l177 lab=zta}
 N 340 9600 320 9600 {lab=pcascode}
@@ -505,7 +505,7 @@ C {lab_pin.sym} 740 9550 1 0 {name=l183 lab=vdd}
 N 740 9600 760 9600 {lab=vdd}
 C {lab_pin.sym} 760 9600 2 0 {name=l184 lab=vdd}
 T {1:1 with xtop} 660 9670 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 9600 0 0 {name=ztb_cascode model=pfet_01v8 spiceprefix=X W=192 L=0.35 nf=36 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 9600 0 0 {name=ztb_cascode model=pfet_01v8 spiceprefix=X W=128 L=0.35 nf=24 mult=1}
 N 1100 9630 1100 9650 {lab=ztb}
 C {lab_pin.sym} 1100 9650 3 0 {name=l185 lab=ztb}
 N 1060 9600 1040 9600 {lab=pcascode}
@@ -577,7 +577,7 @@ C {lab_pin.sym} 740 10190 1 0 {name=l211 lab=vdd}
 N 740 10240 760 10240 {lab=vdd}
 C {lab_pin.sym} 760 10240 2 0 {name=l212 lab=vdd}
 T {same as xtop} 660 10310 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 10240 0 0 {name=fold_cascode model=pfet_01v8 spiceprefix=X W=216 L=0.35 nf=36 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 10240 0 0 {name=fold_cascode model=pfet_01v8 spiceprefix=X W=144 L=0.35 nf=24 mult=1}
 N 1100 10270 1100 10290 {lab=fold_sense}
 C {lab_pin.sym} 1100 10290 3 0 {name=l213 lab=fold_sense}
 N 1060 10240 1040 10240 {lab=pcascode}
@@ -608,7 +608,7 @@ C {lab_pin.sym} 20 10510 1 0 {name=l223 lab=vdd}
 N 20 10560 40 10560 {lab=vdd}
 C {lab_pin.sym} 40 10560 2 0 {name=l224 lab=vdd}
 T {1:1 with xfold} -60 10630 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 360 10560 0 0 {name=zba_cascode model=pfet_01v8 spiceprefix=X W=192 L=0.35 nf=36 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 360 10560 0 0 {name=zba_cascode model=pfet_01v8 spiceprefix=X W=128 L=0.35 nf=24 mult=1}
 N 380 10590 380 10610 {lab=zba}
 C {lab_pin.sym} 380 10610 3 0 {name=l225 lab=zba}
 N 340 10560 320 10560 {lab=pcascode}
@@ -628,7 +628,7 @@ C {lab_pin.sym} 740 10510 1 0 {name=l231 lab=vdd}
 N 740 10560 760 10560 {lab=vdd}
 C {lab_pin.sym} 760 10560 2 0 {name=l232 lab=vdd}
 T {1:1 with xfold} 660 10630 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 10560 0 0 {name=zbb_cascode model=pfet_01v8 spiceprefix=X W=192 L=0.35 nf=36 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 10560 0 0 {name=zbb_cascode model=pfet_01v8 spiceprefix=X W=128 L=0.35 nf=24 mult=1}
 N 1100 10590 1100 10610 {lab=zbb}
 C {lab_pin.sym} 1100 10610 3 0 {name=l233 lab=zbb}
 N 1060 10560 1040 10560 {lab=pcascode}
@@ -641,7 +641,7 @@ T {0.89 of xfold_cascode} 1020 10630 0 0 0.2 0.2 {layer=8}
 T {the gate loads put the pickup crossover well below the poles at the sense and cascode nodes.} 0 10780 0 0 0.4 0.4 {}
 T {without them the pickups of the first cut had 46 to 64 degrees of phase margin.} 0 11100 0 0 0.4 0.4 {}
 T {pickup gate loads} 0 11420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 11520 0 0 {name=damping_top model=pfet_01v8_lvt spiceprefix=X W=9 L=1.5 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 11520 0 0 {name=damping_top model=pfet_01v8_lvt spiceprefix=X W=72 L=1.5 nf=16 mult=1}
 N 20 11550 20 11570 {lab=vdd}
 C {lab_pin.sym} 20 11570 3 0 {name=l237 lab=vdd}
 N -20 11520 -40 11520 {lab=top_gate}
@@ -650,7 +650,7 @@ N 20 11490 20 11470 {lab=vdd}
 C {lab_pin.sym} 20 11470 1 0 {name=l239 lab=vdd}
 N 20 11520 40 11520 {lab=vdd}
 C {lab_pin.sym} 40 11520 2 0 {name=l240 lab=vdd}
-T {mos capacitor, about 100 ff, lvt stays inverted at ss_cold} -60 11590 0 0 0.2 0.2 {layer=8}
+T {mos capacitor, about 800 ff, holds the step overshoot of the wide pickup, lvt stays inverted at ss_cold} -60 11590 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 11520 0 0 {name=damping_fold model=pfet_01v8_lvt spiceprefix=X W=22 L=1.5 nf=4 mult=1}
 N 380 11550 380 11570 {lab=vdd}
 C {lab_pin.sym} 380 11570 3 0 {name=l241 lab=vdd}
