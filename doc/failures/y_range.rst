@@ -111,3 +111,38 @@ The follower level diode of the pickups (xdiode_pfollower) was widened from W = 
 No row of the specification was lost, and y_range was still missed at every corner. At ss_cold the limit moved to the bias sink of the level diodes at −0.2 V. The pickup cascodes of both conveyors lost the same 66 mV at full scale (xtop_cascode at +200 uA, xfold_cascode at −200 uA), far below the 50 mV that the design review asks of every device. The diode was restored (commit f82b81b).
 
 A fix needs room at both ends. At the top the pickup device must need less voltage at full scale, for example a wider pickup and copies with their poles computed again against the bandwidth row, before top_sense can rise. At the bottom the level diodes' and the input follower's sinks need about 60 mV more, which weaker inversion alone does not give.
+
+Second attempt
+--------------
+
+The pickup levels were reset for the hot corners (note on conveyor headroom at 1.62 V and 85 C): cascode lines from a diode at the cascode's full-scale density over a triode device, smaller follower diodes, wider followers and a larger standing current in each pickup. The y sweep then reads as below (``signoff sim signoff/atamul.toml review_conveyor_ysweep --corner CORNER --schematic``, commit a402d43; the earlier figures are those of the first cut above and of the pending list at commit 31a7085).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after
+     - limiting device
+   * - tt
+     - 10 mV
+     - 64.2 mV
+     - xbottom_cascode, −0.2 V
+   * - ss_cold
+     - −17 mV
+     - −7.4 mV
+     - xbias_down, −0.2 V
+   * - ff_hot
+     - 13 mV
+     - 60.8 mV
+     - xbottom_cascode, −0.2 V
+   * - ss_hot
+     - −74 mV
+     - 3.1 mV
+     - xout_n, +0.2 V
+   * - ff_hot_low_supply
+     - no figure
+     - 2.9 mV
+     - xout_n, +0.2 V
+
+The pickups no longer limit the sweep at tt and ff_hot, and X follows y at every corner. The row is still missed at three corners. At ss_cold the bias sink of the level diodes (xbias_down) and the pfet source of yup (xbias_up, 10 mV at +0.2 V) run out of room as before, and neither is set by a pickup. At the two hot corners top_sense sits 0.52 to 0.56 V under vdd, which leaves the output nfets 3 mV at y = vcm + 0.2 V. Raising top_sense further takes the same millivolts from the top pickup cascode at I_X = +200 uA, which has 46 to 50 mV at those corners in the headroom bench, so the row cannot be met at 1.62 V while the pickup cascode keeps its full-scale current.
