@@ -14,7 +14,7 @@ space := $(empty) $(empty)
 export HOME ?= $(CURDIR)/build/home
 
 .PHONY: FORCE all typical netlists schematics layout layout-plot test measurement-tests model-lint model-test model-records signoff clean plots \
-	review review-squarers review-headroom review-ysweep review-bias budget review-ports review-zsweep review-op \
+	review review-squarers review-headroom headroom-table review-ysweep review-bias budget review-ports review-zsweep review-op \
 	crossings routes
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
@@ -133,6 +133,10 @@ review-squarers: netlists
 review-headroom: netlists
 	@code=0; signoff sim signoff/atamul.toml headroom --corner $(subst $(space),$(comma),$(CORNERS)) --schematic -j $(JOBS) \
 	  --out build/review/headroom || code=$$?; [ $$code -le 1 ]
+
+# the headroom tables of doc/headroom.rst, from the run above
+headroom-table: review-headroom
+	tclsh doc/headroom_table.tcl build/review/headroom doc/headroom.rst "make headroom-table" "$$(git describe --always --dirty --abbrev=7)"
 
 # the y sweep is also the row y_range, and signoff sim exits 1 while that row is missed
 review-ysweep: netlists

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the datasheet's characteristics tables from one run of `signoff run signoff/atamul.toml`.
 
-    python3 doc/datasheet_tables.py RUN_DIR PAGE RUN MODEL_RUN tt=DIR ss_cold=DIR ff_hot=DIR
+    python3 doc/datasheet_tables.py RUN_DIR PAGE RUN MODEL_RUN tt=DIR ss_cold=DIR ff_hot=DIR ss_hot=DIR ff_hot_low_supply=DIR
 
 RUN_DIR is the run's folder (build/signoff/atamul), PAGE the datasheet, and RUN the words that name
 the run in the page. Each DIR is the folder of `signoff sim signoff/atamul.toml model --corner CORNER
@@ -31,7 +31,7 @@ MODEL_BEGIN = ".. The tables below are written by doc/datasheet_tables.py from t
 MODEL_END = ".. End of the model bench tables written by doc/datasheet_tables.py."
 PORT_BEGIN = ".. The table below is written by doc/datasheet_tables.py from the model bench runs."
 PORT_END = ".. End of the port table written by doc/datasheet_tables.py."
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_hot_low_supply"]
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -126,7 +126,7 @@ def row_table(run):
         about = row.get("about", name).replace("|", "\\|")
         lines.append([f"{name}: {about}" + (f" ({kind})" if kind else ""), limit_words(row)] + cells
                      + [f"{number(worst)} {unit}".strip(), status])
-    return list_table(["Row", "Limit", "tt", "ss_cold", "ff_hot", "Least margin", "Status"], lines)
+    return list_table(["Row", "Limit"] + CORNERS + ["Least margin", "Status"], lines)
 
 
 def product_table(run):
@@ -240,8 +240,8 @@ def replace(text, begin, end, lines, page):
 
 
 def main():
-    if len(sys.argv) != 8:
-        raise SystemExit("usage: datasheet_tables.py RUN_DIR PAGE RUN MODEL_RUN tt=DIR ss_cold=DIR ff_hot=DIR")
+    if len(sys.argv) != 5 + len(CORNERS):
+        raise SystemExit("usage: datasheet_tables.py RUN_DIR PAGE RUN MODEL_RUN tt=DIR ss_cold=DIR ff_hot=DIR ss_hot=DIR ff_hot_low_supply=DIR")
     run, page, words, model_words = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), sys.argv[3], sys.argv[4]
     folders = {}
     for item in sys.argv[5:]:
@@ -250,7 +250,7 @@ def main():
             raise SystemExit(f"datasheet_tables: '{item}' is not CORNER=DIR")
         folders[corner] = pathlib.Path(folder)
     if set(folders) != set(CORNERS):
-        raise SystemExit("datasheet_tables: a model bench run for each of tt, ss_cold and ff_hot is needed")
+        raise SystemExit("datasheet_tables: a model bench run at each of " + ", ".join(CORNERS) + " is needed")
     figures = model_figures(folders)
     text = page.read_text()
     text = replace(text, PORT_BEGIN, PORT_END, [f"From {model_words}."] + [""] + port_table(figures), page)

@@ -218,3 +218,68 @@ Six changes to the plan (native cascodes on the squarer signal devices, unfolded
      - minor
      - No native device is used.
      - none needed
+
+Review of the drawn core
+------------------------
+
+The drawn core (squarer pair and output mirror extracted) was reviewed against its CI run, its netlists, its crossings and review runs, and a squarer-mode check at five corners; R22 to R25 came from that review. The plan's revision after the drawn core then went to one reviewer with the specification and the plan, who worked hand calculations from the kit's model files; its findings are R26 to R31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - At 1.62 V and 85 C the cell stops multiplying (crossings: THD 2.96 and 5.85 %, voltage gain 0.903 and 0.546, product error 17.6 and 41.6 % at ss and ff), and no corner looked there.
+     - serious
+     - Five corners in the limits file and in both leaf configurations, with ss_hot and ff_hot_low_supply at 1.62 V and 85 C. Every level that a follower or diode sets now comes from a device of the type of the one whose headroom it sets, at its density (headroom document). The squarer pair multiplies again at both hot corners; the rows that still miss there stand on the pending list with their figures.
+     - every row at the five corners in CI; the headroom row at the five corners
+   * - R23
+     - Output offset and G-to-Z feedthrough under mismatch are in no budget (6.5 ± 3.8 % and 4.4 ± 2.7 % of full scale over 30 samples at tt).
+     - serious
+     - Open. The feedthrough bench's 30 samples print both (datasheet, mismatch table), but they are not yet budgeted with the statistic of R30. The case stands on the pending list.
+     - feedthrough bench, 30 samples, both ranges (printed, no row)
+   * - R24
+     - The conveyor rest currents halve in the low range while full scale falls by four, so the copy residues double against full scale.
+     - serious
+     - Open. The conveyors' currents still halve in the low range. The case stands on the pending list with the feedthrough rows.
+     - feedthrough_low row, 30 samples
+   * - R25
+     - Half of the gain error at ff_hot follows the sheet resistance (4.88 % at ff, 1.98 V, 85 C with res and cap high against 10.19 % with them low), which a fixed ibo ratio cannot follow.
+     - serious
+     - Confirmed on the squarer pair alone: at the cell's own I_B its gain error moves from +1.5 % (ss_cold) to −3.1 % (ff_hot) even with the best loop shape studied. No route of the revision meets the pair's ±0.8 % share at every corner. A bias that follows neither R nor temperature comes closest (3.25 % with loop devices in isolated p-wells), but it is a new reference and was not built, so the product rows stay on the pending list.
+     - ``make routes`` (gain budget, section Gain routes); product bench at the five corners
+   * - R26
+     - The squarers' gate branch does not fit at 1.62 V and 85 C: 1.63 to 1.79 V at k = ±1 and I_X = ±200 uA.
+     - serious
+     - The squarer bias stays at I_B. The gate feeds have four times the W/L in the same area (vdsat 0.141 V at ss_hot), the level followers run in weak inversion, and the level diodes are nfet_01v8, which hold L within 0.35 to 0.49 V. The squarer pair keeps at least 62 mV at every corner and point (headroom document).
+     - headroom row at the five corners; the headroom document's table at ss_hot and ff_hot_low_supply
+   * - R27
+     - The corner set paired the resistors the benign way: ss at 1.62 V and 85 C with the resistors low has I_B near 134 uA and the worst gate branch.
+     - serious
+     - ss_hot takes res low and cap high; ff at 1.98 V and 85 C with res and cap high is among the crossings.
+     - every row at ss_hot; ``make crossings``
+   * - R28
+     - Returning the sums' constant term starves the output mirrors: their poles fall to about 100 MHz and their mismatch share of feedthrough grows 1.7 to 2.1 times.
+     - serious
+     - No constant term is returned, so the mirrors keep their rest overdrive.
+     - ac bench at the five corners
+   * - R29
+     - Shunt degeneration drops most where there is least room, and its resistors add a mismatch floor of about 0.61 % of full scale.
+     - serious
+     - No degeneration was built. The shunts carry no standing current above I_B through a resistor, so neither the drop nor the resistor mismatch arises.
+     - squarer schematic; headroom row
+   * - R30
+     - The feedthrough figure is |odd| + |even| of each sample's error, whose mean plus three sigma is about 2.94·s, not a half-normal value, and the budget left out the za/zb gain mismatch.
+     - serious
+     - Open. The row's statistic is unchanged (mean plus three sigma of 30 samples). The per-term run and the budget at 2.94·s are not built yet, and the case stands on the pending list with the feedthrough rows.
+     - feedthrough and feedthrough_low rows
+   * - R31
+     - A squarer bias above I_B cannot meet the pair's share alone and spends the supply margin.
+     - minor
+     - Confirmed by the routes study: at 1.25·I_B the pair alone is worse than at I_B for every loop shape studied, and the highest gate rises by 40 to 60 mV at the hot corners. The squarer bias stays at I_B.
+     - ``make routes``; supply bench at tt

@@ -47,7 +47,7 @@ The bench holds I_B at its typical value at ss_cold, while the cell's own I_B th
 Headroom (R2)
 -------------
 
-``make review-headroom`` solves the operating point of the whole cell in the benches' fixture, high range, and prints vds − vdsat of every transistor on the signal path of the conveyors, the squarers and the output mirror (215 devices, with the range switches and MOS capacitors left out). It also prints the least margin of each leaf and of the z mirrors, which are the devices that carry 2·sumA and 2·sumB to z together with their reference sides. The deck is generated from the leaves by benches/review/headroom.tcl. The design review asks for 50 mV in every device.
+This section records the run of commit 242e0e4, which solved the operating point of the whole cell in the benches' fixture, high range, and printed vds − vdsat of every transistor on the signal path of the conveyors, the squarers and the output mirror (215 devices, with the range switches and MOS capacitors left out), from a deck generated from the leaves. That deck has since been replaced by the headroom row's bench (benches/headroom.sp), which reads every device of the cell at (0, 0) and (±200 uA, ±1) only. ``make review-headroom`` now runs that bench at the five corners on the schematic, and the headroom document gives its tables. The design review asks for 50 mV in every device.
 
 The points (I_X, k) are (0, 0), (±200 uA, ±1), (±200 uA, ±2) and the four points with \|I_X\| + \|I_G\| = 4·I(ibo) at k = ±2, where a controlled source adds I_X = ±2·I(ibo). These edge points are the limits of the input range that the product rows judge, and each puts one squarer at one end of its input. I(ibo) is 96.1 uA at tt, 77.4 uA at ss_cold and 132.1 uA at ff_hot, so the edge points lie at I_X = ±192, ±155 and ±264 uA, the last beyond full scale. The figures are from ``make review-headroom`` at commit 242e0e4.
 

@@ -96,17 +96,17 @@ XMb3c isqb vcn qb3 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 $ own cascode
 XMb4 qb4 vns vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 $ unit, range switched
 XMb4c isqb vcn qb4 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 $ own cascode
 
-* the ibo units are trimmed to the inverse of the path gain simulated at tt, 0.957 of i_b in the
-* low range and 0.961 in the high range, with the ibo ratio between ranges at 4.02. these trims
+* the ibo units are trimmed for the least product error at tt, 0.981 of i_b in the low range and
+* 0.975 in the high range, with the ibo ratio between ranges at 3.98. these trims
 * stand for the squarers' gamma at tt and do not follow it over the corners.
 * ibo sink
-XMo1 qo1 vb vss vss sky130_fd_pr__nfet_01v8 W=30.62 L=2 nf=4 $ unit, always on, sets the low range alone, 0.957 of 32
+XMo1 qo1 vb vss vss sky130_fd_pr__nfet_01v8 W=31.39 L=2 nf=4 $ unit, always on, sets the low range alone, 0.981 of 32
 XMo1c ibo vcn qo1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 $ own cascode, same drain in both ranges
-XMo2 qo2 vbs vss vss sky130_fd_pr__nfet_01v8 W=30.78 L=2 nf=4 $ unit, range switched, 0.962 of 32
+XMo2 qo2 vbs vss vss sky130_fd_pr__nfet_01v8 W=31.14 L=2 nf=4 $ unit, range switched, 0.973 of 32
 XMo2c ibo vcn qo2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 $ own cascode
-XMo3 qo3 vbs vss vss sky130_fd_pr__nfet_01v8 W=30.78 L=2 nf=4 $ unit, range switched
+XMo3 qo3 vbs vss vss sky130_fd_pr__nfet_01v8 W=31.14 L=2 nf=4 $ unit, range switched
 XMo3c ibo vcn qo3 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 $ own cascode
-XMo4 qo4 vbs vss vss sky130_fd_pr__nfet_01v8 W=30.78 L=2 nf=4 $ unit, range switched
+XMo4 qo4 vbs vss vss sky130_fd_pr__nfet_01v8 W=31.14 L=2 nf=4 $ unit, range switched
 XMo4c ibo vcn qo4 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 $ own cascode
 
 * the conveyor biases halve in the low range, so their standing currents and zero-input residues

@@ -72,7 +72,7 @@ The datasheet (doc/datasheet.rst) gives both ranges, the port matrix, the port i
 
 ## Tools
 
-The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT, Icarus Verilog (iverilog and vvp) for the model, tclsh with tcllib, GNU make and `signoff`, the sign-off command installed on the machine. `signoff run` judges the project against the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which holds every row, part and planted fault that is not met or not built yet, with its reason. gnuplot draws the datasheet's plots (`make plots`), and Python with the klayout module ($PYTHON_EXE) the layout plots (`make layout-plot`), and neither is needed for anything else.
+The project needs ngspice, xschem and Magic with the sky130A PDK under $PDK_ROOT, Icarus Verilog (iverilog and vvp) and Verilator (lint only) for the model, tclsh with tcllib, GNU make and `signoff`, the sign-off command installed on the machine. `signoff run` judges the project against the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which holds every row, part and planted fault that is not met or not built yet, with its reason. gnuplot draws the datasheet's plots (`make plots`), and Python with the klayout module ($PYTHON_EXE) the layout plots (`make layout-plot`), and neither is needed for anything else.
 
 ## Planted faults
 
