@@ -13,7 +13,7 @@ Every figure names the run that made it and is marked by its source:
 - *model*: the real-number model, model/atamul.sv, with the parameters that the model bench derived at the corner named.
 - *published*: a figure of another design, as its authors give it.
 
-The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, resistors low and capacitors high) and ff_hot_low_supply (ff, 1.62 V, 85 C, resistors and capacitors low).
 
 Design
 ------

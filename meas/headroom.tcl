@@ -41,7 +41,9 @@ proc headroom::netlists {paths} {
     return $cells
 }
 
-# exemption rules: LEAF name DEVICE | LEAF gate NET | LEAF shorted, then the reason
+# exemption rules: LEAF name DEVICE | LEAF gate NET | LEAF nets DRAIN GATE SOURCE | LEAF shorted,
+# then the reason. nets takes drain and source in either order, since extraction may swap them, and
+# names a device of an extracted leaf, whose instance names are lost
 proc headroom::rules {path} {
     if {![file readable $path]} { error "no exemption list $path" }
     set handle [open $path]
@@ -55,6 +57,7 @@ proc headroom::rules {path} {
         lassign $words leaf kind what
         switch -- $kind {
             name - gate { set reason [lrange $words 3 end] }
+            nets { set what [lrange $words 2 4]; set reason [lrange $words 5 end] }
             shorted { set what ""; set reason [lrange $words 2 end] }
             default { error "$path line $count: unknown rule '$kind'" }
         }
@@ -121,6 +124,10 @@ proc headroom::exempt {rules leaf device drain gate source} {
         switch -- $kind {
             name { if {$device eq $what} { return 1 } }
             gate { if {$gate eq $what} { return 1 } }
+            nets {
+                lassign $what one control other
+                if {$gate eq $control && (($drain eq $one && $source eq $other) || ($drain eq $other && $source eq $one))} { return 1 }
+            }
             shorted { if {$drain eq $source} { return 1 } }
         }
     }

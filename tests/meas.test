@@ -288,6 +288,15 @@ test headroom-known "0.12 - 0.10 V on xm1 gives 20 mV, and the switch, the capac
     set output [headroom_run one headroom_low_first.txt]
     list [figure $output one_xleaf_mv] [figure $output margin_mv] [string match "*held by xm1 (drain out*" $output]
 } -result {20 20 1}
+test headroom-nets "a nets rule leaves out the device with those nets, drain and source either way" -body {
+    set rules [makeFile "pair gate sw a switch\npair shorted a capacitor\npair nets mid in out triode on purpose\n" headroom_nets.txt]
+    set output [measure headroom $rules [file join $::cases headroom_deck.sp] -- one [file join $::cases headroom_low_first.txt]]
+    list [figure $output one_xleaf_mv] [string match "*held by xm2 *" $output]
+} -result {150 1}
+test headroom-nets-gate "a nets rule with another gate leaves the device in" -body {
+    set rules [makeFile "pair gate sw a switch\npair shorted a capacitor\npair nets out sw mid not this device\n" headroom_nets_gate.txt]
+    figure [measure headroom $rules [file join $::cases headroom_deck.sp] -- one [file join $::cases headroom_low_first.txt]] one_xleaf_mv
+} -result 20
 test headroom-order "the least is found in either order, with a pfet's signs" -body {
     set output [headroom_run one headroom_low_last.txt]
     list [figure $output one_xleaf_mv] [string match "*held by xm2 *" $output]
