@@ -394,9 +394,11 @@ X feedthrough, output offset and G-to-Z feedthrough over the 30 mismatch samples
 The rows that are missed stand on the project's pending list with their reasons and the records of the attempts made; in short:
 
 - feedthrough and feedthrough_low: the low range is the binding case; the squarer shunts' mismatch at about 2.25·I_B and the conveyors' copy residues dominate, and shunts that would meet 3 % put a pole near 45 MHz (three recorded attempts).
-- product at ff_hot: the path gain is about 7 % low there, because the squarers' γ falls to 0.98 while the ibo units are trimmed at tt (three recorded attempts).
-- product_wide: the squarers compress near 4·I_B, the gain at ff_hot is low as for the product row, and the squarers' linear term grows with \|k\|.
-- y_range: over vcm ± 0.2 V the conveyor's output nfets and the level diodes' bias sink leave saturation at ss_cold, and the bottom pickup's follower at ff_hot. The pin table gives vcm ± 0.1 V, over which every device keeps at least 66 mV at tt and ss_cold.
+- product and product_tt: the squarers' γ follows I_B over µ·U_T², which moves with the sheet resistance and temperature, while the ibo units are a ratio trimmed at tt. The gain budget's section Gain routes weighs the routes that would follow it (three recorded attempts).
+- product_wide: the squarers compress near 4·I_B, and the gain moves over the corners as for the product row.
+- stability: the changes for 1.62 V and 85 C together ring near 25 MHz; damping that holds the step takes the bandwidth under 50 MHz at ss_cold (three recorded attempts).
+- voltage_gain at ss_hot: the input follower and the output devices' conductance at 85 C take the upper half to 0.9455 (three recorded attempts).
+- g_feedthrough at the two hot low-supply corners, headroom (the conveyors keep 37 to 62 mV) and y_range.
 - the stretch rows, THD of 1 % and 150 MHz, are missed.
 
 Other figures
@@ -592,21 +594,21 @@ The squarer pair and the output mirror are drawn in Magic and pass DRC (the kit'
      - Source
    * - atamul_squarers
      - 24226 um² (138.8 × 174.5 um)
-     - reported: atamul_squarers.area_um2 of `signoff run signoff/atamul_squarers.toml`, commit 96a59cc
+     - reported: atamul_squarers.area_um2 of `signoff run signoff/atamul_squarers.toml`, commit 23f24bd
    * - atamul_outmirror
-     - 6117 um² (91.9 × 66.6 um)
-     - reported: atamul_outmirror.area_um2 of `signoff run signoff/atamul_outmirror.toml`, commit 96a59cc
+     - 8998 um² (91.9 × 98.0 um)
+     - reported: atamul_outmirror.area_um2 of `signoff run signoff/atamul_outmirror.toml`, commit 23f24bd
    * - atamul_bias
-     - about 9100 um²
+     - about 8300 um²
      - estimated
    * - atamul_conveyor, placed twice
-     - about 30700 um² each
+     - about 29400 um² each
      - estimated
    * - the cell
      - about 0.10 mm², before the routing between the leaves
      - estimated
 
-The estimate is ``tclsh doc/area_estimate.tcl 24226 6117.2`` at commit 67c162e, with the circuits of now: the drawn leaves take 4.7 (squarer pair) and 5.4 (output mirror) times the sum of W·L of their transistors, resistors and capacitors, and each leaf not drawn is given its own sum times the larger of the two, 5.4. The conveyors are large because of their class-AB output stages and the four copies of each polarity.
+The estimate is ``tclsh doc/area_estimate.tcl 24225.8 8997.6`` at commit 6b4361f, with the circuits of now: the drawn leaves take 4.7 (squarer pair) and 4.9 (output mirror) times the sum of W·L of their transistors, resistors and capacitors, and each leaf not drawn is given its own sum times the larger of the two, 4.9. The conveyors are large because of their class-AB output stages and the four copies of each polarity.
 
 Comparison with published conveyors
 -----------------------------------

@@ -65,8 +65,8 @@ The squarer pair and the output mirror are drawn; doc/layout.rst describes their
 
 | Leaf | Area | From |
 |---|---|---|
-| atamul_squarers | 24226 um² | atamul_squarers.area_um2, `signoff run signoff/atamul_squarers.toml` at commit 96a59cc |
-| atamul_outmirror | 6117 um² | atamul_outmirror.area_um2, `signoff run signoff/atamul_outmirror.toml` at commit 96a59cc |
+| atamul_squarers | 24226 um² | atamul_squarers.area_um2, `signoff run signoff/atamul_squarers.toml` at commit 23f24bd |
+| atamul_outmirror | 8998 um² | atamul_outmirror.area_um2, `signoff run signoff/atamul_outmirror.toml` at commit 23f24bd |
 
 The datasheet (doc/datasheet.rst) gives both ranges, the port matrix, the port impedances and bandwidths at each corner, every row at each corner with its margin, the model's parameters, the areas and the curves. The design review table, the review runs, the gain budget by block and the notes on design failures are under doc/.
 
