@@ -122,7 +122,7 @@ From the model bench (extracted): I_B and I(ibo) from its bias block bench, R_X,
 
 .. The table below is written by doc/datasheet_tables.py from the model bench runs.
 
-From ``signoff sim signoff/atamul.toml model --corner CORNER`` at commit 67c162e, one run a corner.
+From `signoff run signoff/atamul.toml` at commit 6b4361f for tt and `signoff sim signoff/atamul.toml model --corner CORNER` at commit 11bec9f, the same circuits, for the other corners, one run a corner (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +134,10 @@ From ``signoff sim signoff/atamul.toml model --corner CORNER`` at commit 67c162e
      - ss_cold, low
      - ff_hot, high
      - ff_hot, low
+     - ss_hot, high
+     - ss_hot, low
+     - ff_hot_low_supply, high
+     - ff_hot_low_supply, low
    * - I_B
      - 100.0 uA
      - 25.0 uA
@@ -141,61 +145,89 @@ From ``signoff sim signoff/atamul.toml model --corner CORNER`` at commit 67c162e
      - 20.0 uA
      - 138.1 uA
      - 34.5 uA
+     - 138.7 uA
+     - 34.8 uA
+     - 137.3 uA
+     - 34.4 uA
    * - I(ibo)
-     - 96.1 uA
-     - 23.9 uA
-     - 77.4 uA
-     - 19.3 uA
-     - 132.1 uA
-     - 32.9 uA
+     - 97.5 uA
+     - 24.5 uA
+     - 78.6 uA
+     - 19.8 uA
+     - 134.1 uA
+     - 33.7 uA
+     - 136.4 uA
+     - 34.3 uA
+     - 133.6 uA
+     - 33.6 uA
    * - R_X
-     - 868 Ohm
-     - 1567 Ohm
-     - 1073 Ohm
-     - 1958 Ohm
-     - 692 Ohm
-     - 1226 Ohm
+     - 841 Ohm
+     - 1531 Ohm
+     - 1042 Ohm
+     - 1921 Ohm
+     - 666 Ohm
+     - 1192 Ohm
+     - 732 Ohm
+     - 1326 Ohm
+     - 704 Ohm
+     - 1264 Ohm
    * - R_G
-     - 637 Ohm
-     - 1537 Ohm
-     - 719 Ohm
-     - 1879 Ohm
-     - 548 Ohm
-     - 1208 Ohm
+     - 627 Ohm
+     - 1504 Ohm
+     - 710 Ohm
+     - 1844 Ohm
+     - 538 Ohm
+     - 1178 Ohm
+     - 522 Ohm
+     - 1236 Ohm
+     - 547 Ohm
+     - 1228 Ohm
    * - R_Z (output mirror)
-     - 245 kOhm
-     - 978 kOhm
-     - 301 kOhm
-     - 1218 kOhm
-     - 143 kOhm
-     - 606 kOhm
+     - 232 kOhm
+     - 953 kOhm
+     - 248 kOhm
+     - 1082 kOhm
+     - 189 kOhm
+     - 769 kOhm
+     - 152 kOhm
+     - 682 kOhm
+     - 135 kOhm
+     - 592 kOhm
    * - X-to-Z bandwidth, −3 dB
-     - 61.4 MHz
-     - 34.0 MHz
+     - 59.8 MHz
+     - 34.1 MHz
      - 52.0 MHz
-     - 27.9 MHz
-     - 61.7 MHz
-     - 40.6 MHz
+     - 28.3 MHz
+     - 66.6 MHz
+     - 40.3 MHz
+     - 58.3 MHz
+     - 35.0 MHz
+     - 62.8 MHz
+     - 37.2 MHz
    * - Y-to-X voltage bandwidth, −3 dB
-     - 62.9 MHz
-     - 34.6 MHz
-     - 49.9 MHz
+     - 64.0 MHz
+     - 34.7 MHz
+     - 50.6 MHz
      - 28.0 MHz
-     - 75.7 MHz
-     - 42.5 MHz
+     - 79.0 MHz
+     - 42.9 MHz
+     - 66.9 MHz
+     - 38.3 MHz
+     - 71.4 MHz
+     - 40.3 MHz
 
 .. End of the port table written by doc/datasheet_tables.py.
 
 R_G is lower than R_X because the G conveyor carries I_G = I(ibo) at k = 1. R_Z sets how far I_Z moves with the load's level; over vcm ± 0.2 V at ss_cold it moves by up to 1.6 % of full scale at full scale (review runs, section on z compliance).
 
-The port bench of the review runs gives, in the high range at k = 1 (``signoff sim signoff/atamul.toml review_ports --corner CORNER``, commit a9bd6c9, the same circuits as now; extracted), R_Z of the whole cell with its load, V(z) over the current into z for a test voltage in series with the load: 229 kOhm at tt, 278 kOhm at ss_cold and 136 kOhm at ff_hot; and the Y input capacitance, the imaginary part of the y admittance at 1 MHz: 2.5 fF, 3.5 fF and 2.2 fF. The conveyor carries no estimated wire load on its y input, so the route to the pin is not in C_Y.
+The port bench of the review runs gives, in the high range at k = 1 (``signoff sim signoff/atamul.toml review_ports --corner CORNER``, commit a9bd6c9, before the changes for 1.62 V and 85 C and not run since; extracted), R_Z of the whole cell with its load, V(z) over the current into z for a test voltage in series with the load: 229 kOhm at tt, 278 kOhm at ss_cold and 136 kOhm at ff_hot; and the Y input capacitance, the imaginary part of the y admittance at 1 MHz: 2.5 fF, 3.5 fF and 2.2 fF. The conveyor carries no estimated wire load on its y input, so the route to the pin is not in C_Y.
 
 Characteristics
 ---------------
 
 .. The tables below are written by doc/datasheet_tables.py from the run named above them.
 
-Every row at each corner, from `signoff run signoff/atamul.toml` at commit 67c162e (extracted). A figure that misses its limit is in bold; the least margin is the limit less the worst figure, negative when missed.
+Every row at each corner, from `signoff run signoff/atamul.toml` at commit 6b4361f (extracted). A figure that misses its limit is in bold; the least margin is the limit less the worst figure, negative when missed.
 
 .. list-table::
    :header-rows: 1
@@ -205,126 +237,171 @@ Every row at each corner, from `signoff run signoff/atamul.toml` at commit 67c16
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
+     - ff_hot_low_supply
      - Least margin
      - Status
    * - thd: THD of I_Z, I_X a 1 MHz sine at 80% of full scale, I_G = I_B, high range
      - ≤ 2.00 %
-     - 1.09
-     - 1.79
-     - 1.00
-     - 0.209 %
+     - 1.21
+     - 1.85
+     - 0.927
+     - 0.933
+     - 0.993
+     - 0.153 %
      - met
    * - thd_stretch: THD of I_Z, stretch
      - ≤ 1.00 %
-     - 1.09
-     - 1.79
-     - 1.00
-     - -0.791 %
+     - 1.21
+     - 1.85
+     - 0.927
+     - 0.933
+     - 0.993
+     - -0.847 %
      - stretch, missed
    * - bandwidth: X-to-Z -3 dB current bandwidth, unity gain, high range
      - ≥ 50.0 MHz
-     - 61.4
+     - 59.8
      - 52.0
-     - 61.7
-     - 1.97 MHz
+     - 66.6
+     - 58.3
+     - 62.8
+     - 2.00 MHz
      - met
    * - bandwidth_stretch: X-to-Z -3 dB current bandwidth, stretch
      - ≥ 150 MHz
-     - 61.4
+     - 59.8
      - 52.0
-     - 61.7
+     - 66.6
+     - 58.3
+     - 62.8
      - -98.0 MHz
      - stretch, missed
    * - voltage_gain: Y-to-X voltage gain over 0.1 V either side of mid-supply, I_X = 0
      - 0.950 to 1.00 V/V
-     - 0.961
-     - 0.953
-     - 0.960
-     - 0.0025 V/V
-     - met
+     - 0.964
+     - 0.955
+     - 0.968
+     - **0.945**
+     - 0.952
+     - -0.0045 V/V
+     - missed, pending
    * - feedthrough: I_Z feedthrough with I_G = 0 and I_X at full scale, % of full scale (30 samples, 3sigma)
      - ≤ 3.00 %
-     - **10.7**
+     - **9.92**
      - not judged
      - not judged
-     - -7.65 %
+     - not judged
+     - not judged
+     - -6.92 %
      - missed, pending
    * - ib_ratio: I_B in the high range over I_B in the low range
      - 3.88 to 4.12
-     - 4.02
-     - 4.02
-     - 4.02
-     - 0.104
+     - 3.98
+     - 3.98
+     - 3.98
+     - 3.98
+     - 3.98
+     - 0.0956
      - met
    * - startup: I_B error 5 us after a 10 us supply ramp ends, % of its final value
      - ≤ 1.00 %
      - 0.0000
-     - 0.0007
-     - 0.0106
-     - 0.989 %
+     - 0.0004
+     - 0.0012
+     - 0.0033
+     - 0.0000
+     - 0.997 %
      - met
    * - supply_current: quiescent supply current, high range
      - ≤ 2.70 mA
-     - 2.45
+     - 2.57
      - not judged
      - not judged
-     - 0.247 mA
+     - not judged
+     - not judged
+     - 0.128 mA
      - met
    * - product_tt: four-quadrant product error over the DC grid, both ranges, % of full scale, typical
      - ≤ 2.00 %
-     - 1.72
+     - **2.33**
      - not judged
      - not judged
-     - 0.283 %
-     - met
+     - not judged
+     - not judged
+     - -0.335 %
+     - missed, pending
    * - product: four-quadrant product error over the DC grid, both ranges, % of full scale
      - ≤ 4.00 %
-     - 1.72
-     - 3.90
-     - **10.2**
-     - -6.19 %
+     - 2.33
+     - **4.99**
+     - **7.65**
+     - **5.51**
+     - **6.00**
+     - -3.65 %
      - missed, pending
    * - stability: I_Z overshoot for a 10% of full-scale step of I_X, unity gain
      - ≤ 10.0 %
-     - 8.02
-     - 9.01
-     - 2.54
-     - 0.990 %
-     - met
+     - **11.2**
+     - **16.0**
+     - **10.7**
+     - **12.7**
+     - **12.3**
+     - -6.03 %
+     - missed, pending
    * - model: model I_Z against the transistors over the DC grid, % of full scale
      - ≤ 3.00 %
-     - 0.648
+     - 0.968
      - not judged
      - not judged
-     - 2.35 %
+     - not judged
+     - not judged
+     - 2.03 %
      - met
    * - product_wide: product error at I_G = ±2·I_B (k = ±2), both ranges, over the points with \|I_X\| + \|I_G\| at most 4·I_B; the specification's I_G range held to the product row's limit
      - ≤ 4.00 %
-     - **6.12**
-     - 3.84
-     - **14.3**
-     - -10.3 %
+     - **8.24**
+     - **4.76**
+     - **16.3**
+     - **13.2**
+     - **9.26**
+     - -12.3 %
      - missed, pending
    * - feedthrough_low: I_Z feedthrough in the low range (full scale 50 uA), I_G = 0, mean plus three sigma of mismatch (30 samples, 3sigma)
      - ≤ 3.00 %
-     - **10.8**
+     - **10.2**
      - not judged
      - not judged
-     - -7.83 %
+     - not judged
+     - not judged
+     - -7.19 %
      - missed, pending
    * - g_feedthrough: G-to-Z feedthrough: change of I_Z as I_G goes to ±FS with I_X = 0, % of full scale, worse range; the X feedthrough row's limit, held at every corner without mismatch
      - ≤ 3.00 %
-     - 1.69
-     - 1.25
-     - 2.20
-     - 0.799 %
-     - met
+     - 1.58
+     - 0.858
+     - 2.38
+     - **3.89**
+     - **3.86**
+     - -0.895 %
+     - missed, pending
+   * - headroom: least vds - vdsat over the transistors of the cell meant to be saturated (the exemption list of the headroom bench names the others), at rest and at (I_X, k) = (±FS, ±1), high range
+     - ≥ 50.0 mV
+     - **43.5**
+     - **37.4**
+     - 62.0
+     - **43.7**
+     - **49.0**
+     - -12.6 mV
+     - missed, pending
    * - y_range: least vds - vdsat of the conveyor's output stage, follower, level diode, their bias devices and both pickups over y = vcm ± 0.2 V, conveyor alone; the y range of the pin table of Atamul architecture
      - ≥ 50.0 mV
-     - **10.2**
-     - **-16.7**
-     - **12.5**
-     - -66.7 mV
+     - 64.2
+     - **-7.38**
+     - 60.8
+     - **3.12**
+     - **2.88**
+     - -57.4 mV
      - missed, pending
 
 The product error in each range, from the product bench's records of the same run (meas/product.tcl over each range's files):
@@ -338,20 +415,30 @@ The product error in each range, from the product bench's records of the same ru
      - low, \|k\| ≤ 1
      - low, k = ±2
    * - tt
-     - 1.41 %
-     - 4.79 %
-     - 1.72 %
-     - 6.12 %
+     - 1.68 %
+     - 7.56 %
+     - 2.33 %
+     - 8.24 %
    * - ss_cold
-     - 3.61 %
-     - 3.59 %
-     - 3.90 %
-     - 3.84 %
+     - 4.24 %
+     - 4.05 %
+     - 4.99 %
+     - 4.76 %
    * - ff_hot
-     - 7.53 %
-     - 11.65 %
-     - 10.19 %
-     - 14.33 %
+     - 7.39 %
+     - 14.92 %
+     - 7.65 %
+     - 16.33 %
+   * - ss_hot
+     - 5.51 %
+     - 13.21 %
+     - 5.19 %
+     - 6.68 %
+   * - ff_hot_low_supply
+     - 6.00 %
+     - 9.26 %
+     - 5.91 %
+     - 9.14 %
 
 X feedthrough, output offset and G-to-Z feedthrough over the 30 mismatch samples at tt of the same run (the feedthrough bench's figures of each sample; σ with n − 1):
 
@@ -364,30 +451,30 @@ X feedthrough, output offset and G-to-Z feedthrough over the 30 mismatch samples
      - mean + 3σ
      - largest sample
    * - X feedthrough, high range
-     - 1.87 %
-     - 0.95 %
-     - 4.71 %
-     - 4.28 %
+     - 1.86 %
+     - 1.12 %
+     - 5.21 %
+     - 4.08 %
    * - X feedthrough, low range
-     - 4.03 %
-     - 2.27 %
-     - 10.83 %
-     - 9.53 %
+     - 3.95 %
+     - 2.08 %
+     - 10.19 %
+     - 8.37 %
    * - output offset at I_X = 0, worse range
-     - 6.49 %
-     - 3.83 %
-     - 17.98 %
-     - 14.87 %
+     - 6.06 %
+     - 4.08 %
+     - 18.28 %
+     - 13.42 %
    * - G-to-Z feedthrough, high range
-     - 2.25 %
-     - 1.45 %
-     - 6.61 %
-     - 6.29 %
+     - 2.47 %
+     - 1.53 %
+     - 7.07 %
+     - 8.30 %
    * - G-to-Z feedthrough, low range
-     - 4.41 %
-     - 2.73 %
-     - 12.61 %
-     - 12.21 %
+     - 4.25 %
+     - 2.90 %
+     - 12.96 %
+     - 13.65 %
 
 .. End of the tables written by doc/datasheet_tables.py.
 
@@ -412,33 +499,43 @@ Other figures
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
+     - ff_hot_low_supply
      - Source
    * - G-to-Z bandwidth, −3 dB
      - I_X = 100 uA, k = 1, high range
-     - 63.0 MHz
-     - 58.5 MHz
-     - 63.2 MHz
-     - ac bench, `signoff run signoff/atamul.toml` at commit 67c162e (extracted)
+     - 83.4 MHz
+     - 81.7 MHz
+     - 84.2 MHz
+     - 91.5 MHz
+     - 91.1 MHz
+     - ac bench, `signoff run signoff/atamul.toml` at commit 6b4361f (extracted)
    * - supply current, high range
      - quiescent, no signal
-     - 2.45 mA
-     - 1.93 mA
-     - 3.42 mA
-     - supply bench, ``signoff sim signoff/atamul.toml supply --corner CORNER`` at commit 67c162e (extracted)
+     - 2.57 mA
+     - 2.01 mA
+     - 3.61 mA
+     - 3.44 mA
+     - 3.46 mA
+     - supply bench, ``signoff sim signoff/atamul.toml supply --corner CORNER`` at commit aa8d780 (extracted)
    * - supply current, low range
      - quiescent, no signal
-     - 0.95 mA
-     - 0.74 mA
-     - 1.34 mA
-     - supply bench, ``signoff sim signoff/atamul.toml supply --corner CORNER`` at commit 67c162e (extracted)
+     - 1.02 mA
+     - 0.79 mA
+     - 1.45 mA
+     - 1.37 mA
+     - 1.39 mA
+     - supply bench, ``signoff sim signoff/atamul.toml supply --corner CORNER`` at commit aa8d780 (extracted)
    * - start-up time of I(ibo), to within 1 %
      - after a 10 us supply ramp ends; after en rises
-     - 0 us (within 1 % as the ramp ends); 1.12 us
-     - 0.09 us; 1.67 us
-     - 0 us (within 1 % as the ramp ends); 0.86 us
-     - start-up bench's record, `signoff run signoff/atamul.toml` at commit 67c162e, by doc/startup_time.tcl (extracted)
+     - 0 us; 1.12 us
+     - 0.10 us; 1.67 us
+     - 0 us; 0.86 us
+     - 0 us; 1.68 us
+     - 0 us; 1.27 us
+     - start-up bench's record, `signoff run signoff/atamul.toml` at commit 6b4361f, by doc/startup_time.tcl (extracted)
 
-The supply current of the high range at tt is the row supply_current's figure. The start-up times are read from a record sampled every 20 ns, and the supply ramps from 0 V in 10 us, over which I(ibo) follows it. Without mismatch, at tt, the X feedthrough reads 0.45 % (low range; 0.05 % in the high range) and the static output offset 0.38 % of full scale, the G-to-Z feedthrough 1.69 % (low) and 1.31 % (high), and I(g) at k = 0 reads 0.12 nA (``signoff sim signoff/atamul.toml feedthrough --corner tt --samples 0`` at commit b8a56fa; extracted). The conveyor holds V_X − V_Y within 9 mV over y = vcm ± 0.1 V at tt and ss_cold (conveyor alone, schematic; y sweep of make review, commit 282596c, the same conveyor as now). The cell stops multiplying at 1.62 V and 85 C, a crossing of the specification's ranges that its corners leave out (review runs, section on crossings).
+The supply current of the high range at tt is the row supply_current's figure; the specification bounds it at tt only. A start-up time of 0 us means that I(ibo) is within 1 % as the ramp ends. The start-up times are read from a record sampled every 20 ns, and the supply ramps from 0 V in 10 us, over which I(ibo) follows it. Without mismatch, at tt, the X feedthrough read 0.45 % (low range; 0.05 % in the high range) and the static output offset 0.38 % of full scale, the G-to-Z feedthrough 1.69 % (low) and 1.31 % (high), and I(g) at k = 0 read 0.12 nA (``signoff sim signoff/atamul.toml feedthrough --corner tt --samples 0`` at commit b8a56fa, before the changes for 1.62 V and 85 C and not run since; extracted). The y sweep of the conveyor alone (row y_range) gives the margins over y = vcm ± 0.2 V at each corner in the table of rows above.
 
 Real-number model
 -----------------
@@ -459,7 +556,7 @@ The model bench derives every parameter from figures of the block benches of the
 
 .. The tables below are written by doc/datasheet_tables.py from the model bench runs.
 
-The parameters and the model row's figure in each range, from ``signoff sim signoff/atamul.toml model --corner CORNER`` at commit 67c162e, one run a corner:
+The parameters and the model row's figure in each range, from `signoff run signoff/atamul.toml` at commit 6b4361f for tt and `signoff sim signoff/atamul.toml model --corner CORNER` at commit 11bec9f, the same circuits, for the other corners, one run a corner (extracted):
 
 .. list-table::
    :header-rows: 1
@@ -471,6 +568,10 @@ The parameters and the model row's figure in each range, from ``signoff sim sign
      - ss_cold, low
      - ff_hot, high
      - ff_hot, low
+     - ss_hot, high
+     - ss_hot, low
+     - ff_hot_low_supply, high
+     - ff_hot_low_supply, low
    * - I_B
      - 9.997e-05
      - 2.5e-05
@@ -478,104 +579,164 @@ The parameters and the model row's figure in each range, from ``signoff sim sign
      - 2e-05
      - 0.0001381
      - 3.454e-05
+     - 0.0001387
+     - 3.477e-05
+     - 0.0001373
+     - 3.44e-05
    * - I_BO
-     - 9.606e-05
-     - 2.392e-05
-     - 7.738e-05
-     - 1.927e-05
-     - 0.0001321
-     - 3.289e-05
+     - 9.752e-05
+     - 2.453e-05
+     - 7.857e-05
+     - 1.976e-05
+     - 0.0001341
+     - 3.371e-05
+     - 0.0001364
+     - 3.43e-05
+     - 0.0001336
+     - 3.36e-05
    * - GAIN
-     - 1.053
-     - 1.048
-     - 1.128
-     - 1.122
-     - 0.9345
-     - 0.9282
+     - 1.042
+     - 1.033
+     - 1.127
+     - 1.118
+     - 0.9239
+     - 0.914
+     - 0.9403
+     - 0.9384
+     - 0.9423
+     - 0.939
    * - X_OFFSET
-     - -3.282e-08
-     - 9.778e-08
-     - 2.619e-08
-     - 1.083e-07
-     - -2.063e-07
-     - 2.921e-08
+     - -2.141e-08
+     - 1.299e-07
+     - 2.481e-09
+     - 1.224e-07
+     - -1.462e-07
+     - 9.795e-08
+     - -4.075e-07
+     - -6.797e-08
+     - -3.219e-07
+     - -9.121e-09
    * - G_OFFSET
-     - -3.28e-08
-     - 9.767e-08
-     - 2.618e-08
-     - 1.082e-07
-     - -2.063e-07
-     - 2.919e-08
+     - -2.136e-08
+     - 1.296e-07
+     - 2.478e-09
+     - 1.221e-07
+     - -1.46e-07
+     - 9.777e-08
+     - -4.076e-07
+     - -6.793e-08
+     - -3.218e-07
+     - -9.109e-09
    * - L1
-     - 0.03981
-     - 0.03906
-     - 0.03611
-     - 0.03498
-     - 0.05425
-     - 0.05319
+     - 0.04274
+     - 0.04328
+     - 0.03766
+     - 0.03767
+     - 0.05805
+     - 0.05907
+     - 0.08075
+     - 0.07699
+     - 0.07359
+     - 0.07201
    * - L3
-     - -0.003706
-     - -0.003901
-     - -0.003627
-     - -0.003812
-     - -0.003866
-     - -0.004244
+     - -0.005464
+     - -0.006006
+     - -0.005008
+     - -0.005412
+     - -0.006626
+     - -0.007448
+     - -0.005302
+     - -0.006778
+     - -0.006747
+     - -0.007364
    * - L4
-     - 0.002573
-     - 0.002702
-     - -0.003083
-     - -0.003059
-     - 0.01373
-     - 0.01376
+     - 0.002061
+     - 0.002129
+     - -0.003361
+     - -0.003406
+     - 0.01204
+     - 0.01206
+     - 0.01343
+     - 0.01319
+     - 0.01235
+     - 0.01238
    * - L6
-     - -0.0003813
-     - -0.0003784
-     - -0.0002183
-     - -0.0002122
-     - -0.0006778
-     - -0.0006662
+     - -0.0003815
+     - -0.0003744
+     - -0.0002245
+     - -0.0002148
+     - -0.0006644
+     - -0.000655
+     - -0.0008853
+     - -0.0007783
+     - -0.0007429
+     - -0.0007248
    * - Z_OFFSET
-     - 3.09e-07
-     - 1.883e-07
-     - -5.991e-08
-     - 6.192e-08
-     - 1.317e-06
-     - 1.516e-06
+     - 6.249e-07
+     - 2.373e-07
+     - 1.726e-07
+     - 1.083e-07
+     - 1.344e-06
+     - 4.702e-07
+     - 1.767e-07
+     - 1.956e-07
+     - 4.57e-07
+     - 2.715e-07
    * - POLE_HZ
-     - 6.141e+07
-     - 3.4e+07
-     - 5.197e+07
-     - 2.787e+07
-     - 6.167e+07
-     - 4.063e+07
+     - 5.979e+07
+     - 3.406e+07
+     - 5.2e+07
+     - 2.826e+07
+     - 6.658e+07
+     - 4.031e+07
+     - 5.832e+07
+     - 3.497e+07
+     - 6.276e+07
+     - 3.718e+07
    * - R_X
-     - 868.5
-     - 1567
-     - 1073
-     - 1958
-     - 692.5
-     - 1226
+     - 840.6
+     - 1531
+     - 1042
+     - 1921
+     - 666.4
+     - 1192
+     - 732
+     - 1326
+     - 703.7
+     - 1264
    * - R_G
-     - 636.7
-     - 1537
-     - 718.8
-     - 1879
-     - 548.3
-     - 1208
+     - 627.4
+     - 1504
+     - 709.6
+     - 1844
+     - 538.1
+     - 1178
+     - 522.5
+     - 1236
+     - 546.6
+     - 1228
    * - R_Z
-     - 2.446e+05
-     - 9.78e+05
-     - 3.011e+05
-     - 1.218e+06
-     - 1.433e+05
-     - 6.059e+05
+     - 2.324e+05
+     - 9.526e+05
+     - 2.478e+05
+     - 1.082e+06
+     - 1.887e+05
+     - 7.687e+05
+     - 1.519e+05
+     - 6.815e+05
+     - 1.347e+05
+     - 5.919e+05
    * - model.err_pct, % of full scale
-     - 0.47
-     - 0.65
-     - 0.77
-     - 0.95
-     - 1.05
-     - 0.43
+     - 0.71
+     - 0.97
+     - 0.81
+     - 0.87
+     - 1.80
+     - 2.25
+     - 2.73
+     - 1.17
+     - 2.10
+     - 1.69
 
 .. End of the model bench tables written by doc/datasheet_tables.py.
 
@@ -674,7 +835,7 @@ The reference's cell is the origin of Atamul's port matrix. Its 574 MHz is an av
 Curves
 ------
 
-The plots are drawn by ``make plots`` (doc/plots.gp, doc/thd_harmonics.tcl) from runs at tt at commit 67c162e, with the squarer pair and the output mirror extracted.
+The plots are drawn by ``make plots`` (doc/plots.gp, doc/thd_harmonics.tcl) from runs at tt at commit 67c162e, with the squarer pair and the output mirror extracted, before the changes for 1.62 V and 85 C; they have not been drawn again since.
 
 .. figure:: product_transfer.png
 

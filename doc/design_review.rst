@@ -256,7 +256,7 @@ The drawn core (squarer pair and output mirror extracted) was reviewed against i
    * - R26
      - The squarers' gate branch does not fit at 1.62 V and 85 C: 1.63 to 1.79 V at k = ±1 and I_X = ±200 uA.
      - serious
-     - The squarer bias stays at I_B. The gate feeds have four times the W/L in the same area (vdsat 0.141 V at ss_hot), the level followers run in weak inversion, and the level diodes are nfet_01v8, which hold L within 0.35 to 0.49 V. The squarer pair keeps at least 62 mV at every corner and point (headroom document).
+     - The squarer bias stays at I_B. The gate feeds have four times the W/L in the same area (vdsat 0.141 V at ss_hot), the level followers run in weak inversion, and the level diodes are nfet_01v8, which hold L within 0.35 to 0.49 V. The squarer pair keeps at least 61 mV at every corner and point on the schematic, and 63.7 mV on the extracted core (headroom document).
      - headroom row at the five corners; the headroom document's table at ss_hot and ff_hot_low_supply
    * - R27
      - The corner set paired the resistors the benign way: ss at 1.62 V and 85 C with the resistors low has I_B near 134 uA and the worst gate branch.

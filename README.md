@@ -37,29 +37,30 @@ The leaves are xschem schematics under xschem/, typed out from the annotated sub
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/atamul.toml` at commit 67c162e, which took 798 s on 8 cores. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), and the bias block and the conveyors from their schematics with junction areas and estimated wire loads; signoff calls such a run "on the schematic" because part of the cell is a schematic. The feedthrough rows are mean and three sigma of 30 mismatch samples at tt.
+The table is spec/table.md of `signoff run signoff/atamul.toml` at commit 6b4361f. Its rows took 32 min on 8 cores, which other runs shared. The squarer pair and the output mirror are simulated from their extracted layouts (capacitance only), and the bias block and the conveyors from their schematics with junction areas and estimated wire loads; signoff calls such a run "on the schematic" because part of the cell is a schematic. Every row is judged at the five corners of the specification: tt, ss_cold, ff_hot, ss_hot (ss, 1.62 V, 85 C, resistors low, capacitors high) and ff_hot_low_supply (ff, 1.62 V, 85 C). The feedthrough rows are mean and three sigma of 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of I_Z, I_X a 1 MHz sine at 80% of full scale, I_G = I_B, high range | at most 2 | 1.7906 | % | ss_cold | 1.0045 | 1.7906 | met on the schematic |
-| THD of I_Z, stretch | at most 1 | 1.7906 | % | ss_cold | 1.0045 | 1.7906 | missed on the schematic (stretch) |
-| X-to-Z -3 dB current bandwidth, unity gain, high range | at least 50 | 51.973 | MHz | ss_cold | 51.973 | 61.674 | met on the schematic |
-| X-to-Z -3 dB current bandwidth, stretch | at least 150 | 51.973 | MHz | ss_cold | 51.973 | 61.674 | missed on the schematic (stretch) |
-| Y-to-X voltage gain over 0.1 V either side of mid-supply, I_X = 0 | at least 0.95, at most 1 | 0.95254 | V/V | ss_cold | 0.95254 | 0.96561 | met on the schematic |
-| I_Z feedthrough with I_G = 0 and I_X at full scale, % of full scale | at most 3 | 10.655 | % | tt, 3sigma of 30 samples | -2.4775 | 10.655 | missed on the schematic |
-| I_B in the high range over I_B in the low range | at least 3.88, at most 4.12 | 4.0159 |  | ss_cold | 4.0157 | 4.0159 | met on the schematic |
-| I_B error 5 us after a 10 us supply ramp ends, % of its final value | at most 1 | 0.01059 | % | ff_hot | 2.4798e-09 | 0.01059 | met on the schematic |
-| quiescent supply current, high range | at most 2.7 | 2.4529 | mA | tt | 2.4529 | 2.4529 | met on the schematic |
-| four-quadrant product error over the DC grid, both ranges, % of full scale, typical | at most 2 | 1.717 | % | tt | 1.717 | 1.717 | met on the schematic |
-| four-quadrant product error over the DC grid, both ranges, % of full scale | at most 4 | 10.193 | % | ff_hot | 1.717 | 10.193 | missed on the schematic |
-| I_Z overshoot for a 10% of full-scale step of I_X, unity gain | at most 10 | 9.0098 | % | ss_cold | 2.4408 | 9.0098 | met on the schematic |
-| model I_Z against the transistors over the DC grid, % of full scale | at most 3 | 0.6485 | % | tt | 0.6485 | 0.6485 | met on the schematic |
-| product error at I_G = ±2·I_B (k = ±2), both ranges, over the points with \|I_X\| + \|I_G\| at most 4·I_B; the specification's I_G range held to the product row's limit | at most 4 | 14.332 | % | ff_hot | 3.8432 | 14.332 | missed on the schematic |
-| I_Z feedthrough in the low range (full scale 50 uA), I_G = 0, mean plus three sigma of mismatch | at most 3 | 10.833 | % | tt, 3sigma of 30 samples | -2.782 | 10.833 | missed on the schematic |
-| G-to-Z feedthrough: change of I_Z as I_G goes to ±FS with I_X = 0, % of full scale, worse range; the X feedthrough row's limit, held at every corner without mismatch | at most 3 | 2.2015 | % | ff_hot | 1.2461 | 2.2015 | met on the schematic |
-| least vds - vdsat of the conveyor's output stage, follower, level diode, their bias devices and both pickups over y = vcm ± 0.2 V, conveyor alone; the y range of the pin table of Atamul architecture | at least 50 | -16.664 | mV | ss_cold | -16.664 | 12.507 | missed on the schematic |
+| THD of I_Z, I_X a 1 MHz sine at 80% of full scale, I_G = I_B, high range | at most 2 | 1.8466 | % | ss_cold | 0.9267 | 1.8466 | met on the schematic |
+| THD of I_Z, stretch | at most 1 | 1.8466 | % | ss_cold | 0.9267 | 1.8466 | missed on the schematic (stretch) |
+| X-to-Z -3 dB current bandwidth, unity gain, high range | at least 50 | 52 | MHz | ss_cold | 52 | 66.582 | met on the schematic |
+| X-to-Z -3 dB current bandwidth, stretch | at least 150 | 52 | MHz | ss_cold | 52 | 66.582 | missed on the schematic (stretch) |
+| Y-to-X voltage gain over 0.1 V either side of mid-supply, I_X = 0 | at least 0.95, at most 1 | 0.9455 | V/V | ss_hot | 0.9455 | 0.96869 | missed on the schematic |
+| I_Z feedthrough with I_G = 0 and I_X at full scale, % of full scale | at most 3 | 9.9163 | % | tt, 3sigma of 30 samples | -1.7526 | 9.9163 | missed on the schematic |
+| I_B in the high range over I_B in the low range | at least 3.88, at most 4.12 | 3.9756 |  | ss_cold | 3.9756 | 3.9761 | met on the schematic |
+| I_B error 5 us after a 10 us supply ramp ends, % of its final value | at most 1 | 0.0033478 | % | ss_hot | 3.5061e-09 | 0.0033478 | met on the schematic |
+| quiescent supply current, high range | at most 2.7 | 2.5721 | mA | tt | 2.5721 | 2.5721 | met on the schematic |
+| four-quadrant product error over the DC grid, both ranges, % of full scale, typical | at most 2 | 2.3348 | % | tt | 2.3348 | 2.3348 | missed on the schematic |
+| four-quadrant product error over the DC grid, both ranges, % of full scale | at most 4 | 7.6475 | % | ff_hot | 2.3348 | 7.6475 | missed on the schematic |
+| I_Z overshoot for a 10% of full-scale step of I_X, unity gain | at most 10 | 16.029 | % | ss_cold | 8.6766 | 16.029 | missed on the schematic |
+| model I_Z against the transistors over the DC grid, % of full scale | at most 3 | 0.9676 | % | tt | 0.9676 | 0.9676 | met on the schematic |
+| product error at I_G = ±2·I_B (k = ±2), both ranges, over the points with \|I_X\| + \|I_G\| at most 4·I_B; the specification's I_G range held to the product row's limit | at most 4 | 16.333 | % | ff_hot | 4.7573 | 16.333 | missed on the schematic |
+| I_Z feedthrough in the low range (full scale 50 uA), I_G = 0, mean plus three sigma of mismatch | at most 3 | 10.19 | % | tt, 3sigma of 30 samples | -2.2872 | 10.19 | missed on the schematic |
+| G-to-Z feedthrough: change of I_Z as I_G goes to ±FS with I_X = 0, % of full scale, worse range; the X feedthrough row's limit, held at every corner without mismatch | at most 3 | 3.8948 | % | ss_hot | 0.8576 | 3.8948 | missed on the schematic |
+| least vds - vdsat over the transistors of the cell meant to be saturated (the exemption list of the headroom bench names the others), at rest and at (I_X, k) = (±FS, ±1), high range | at least 50 | 37.377 | mV | ss_cold | 37.377 | 61.975 | missed on the schematic |
+| least vds - vdsat of the conveyor's output stage, follower, level diode, their bias devices and both pickups over y = vcm ± 0.2 V, conveyor alone; the y range of the pin table of Atamul architecture | at least 50 | -7.3775 | mV | ss_cold | -7.3775 | 64.243 | missed on the schematic |
 
-The main function at typical (product_tt) is met, and so are THD, bandwidth, voltage gain, the I_B ratio, start-up, supply current, stability, the model row (the real-number model within 0.65 % of full scale of the transistors at tt) and the project's G-to-Z feedthrough row at every corner. The product row at ff_hot, feedthrough over mismatch in both ranges, and the project's rows for k = ±2 and for the y range are not met. They stand on the pending list, signoff/pending, with their figures and the records of the attempts made, so the verdict is SIGNOFF OPEN, which is not a sign-off.
+THD, bandwidth, the I_B ratio and start-up are met at every corner, the supply current and the model row at tt, where they are judged, and the multiplier works at 1.62 V and 85 C, and the squarer pair and the output mirror keep their headroom there. The product rows (2.33 % at tt, up to 7.65 % at ff_hot), the step overshoot (up to 16.0 % at ss_cold), the voltage gain at ss_hot, feedthrough over mismatch in both ranges, and the project's rows for k = ±2, G-to-Z feedthrough at the hot low-supply corners, headroom (the conveyors keep 37 to 62 mV) and the y range are not met. They stand on the pending list, signoff/pending, with their figures and the records of the attempts made, so the verdict is SIGNOFF OPEN, which is not a sign-off.
 
 The squarer pair and the output mirror are drawn; doc/layout.rst describes their layouts and their own configurations, signoff/atamul_squarers.toml and signoff/atamul_outmirror.toml, which pass DRC and LVS and each judge one row on the leaf alone.
 
