@@ -15,7 +15,7 @@ No shunt degeneration and no new level shift were added. The loop devices keep t
 
 .. The tables below are written by doc/headroom_table.tcl, which make headroom-table runs.
 
-From ``make headroom-table`` at commit aa8d780-dirty, every leaf as its schematic.
+From ``make headroom-table`` at commit 5c51898, every leaf as its schematic.
 
 Least vds − vdsat of each leaf over the five points (mV), with the device that holds it and its point:
 
