@@ -526,3 +526,74 @@ Figures in bold miss their row. The bias block, its start-up and the step respon
 At 1.62 V and 85 C the cell stops working as a multiplier in both processes. The conveyor alone (``signoff sim benches/crossings/crossings.toml review_conveyor_ysweep --corner CORNER --schematic``, commit f8264e7) shows why. Its output nfet runs out of drain voltage as soon as X rises above vcm, by 74 mV at vcm + 0.2 V at ss_hot and 41 mV already at vcm + 0.1 V at ff_hot_low_supply, because top_sense stays about 0.6 V under vdd, which at 1.62 V leaves too little above X. The bottom pickup's follower is out of saturation at every y (−25 to −47 mV at ss_hot). In the whole cell at ff_hot_low_supply the X conveyor's output nfet is 13 mV into triode even at rest, with X at vcm, and the ac bench's gain at I_X = 0 falls to 0.78. The headroom run at these two crossings (same command with review_headroom, commit f8264e7) also finds, at rest, the squarers' level followers at −53 and −123 mV and the output mirror's cascode bias source xp2 at −146 and −244 mV.
 
 At ss_cold_rc_low the voltage gain misses by 0.005. The low sheet resistance raises I(ibo) to 105 uA against 77 uA at ss_cold, and the conveyor biases, which follow I_B, rise with it. ff_hot_rc_high misses the product row as ff_hot does, by less (4.88 % against 9.96 %). ff_cold meets every row but product_wide, which is unmet at tt and ff_hot as well.
+
+Crossings of the circuits for the five corners
+----------------------------------------------
+
+Once the five corners were in the limits file, the crossings that they leave out are ff_hot_rc_high (ff, 1.98 V, 85 C, res and cap high), ss_hot_rc_high (ss, 1.62 V, 85 C, res and cap high), ff_cold (ff, 1.98 V, 0 C, res and cap low) and ss_cold_rc_low (ss, 1.62 V, 0 C, res and cap low). ``make crossings SIM_CORES=3`` ran every bench at each of them on the circuits of commit 9d345fc, with the squarer pair and the output mirror extracted; the feedthrough and product benches were started by hand with the same command and ``-j 4`` to share the machine. No row is defined in that configuration, so each figure is compared here with the row of signoff/atamul.toml that holds it, and a figure in bold misses that row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_rc_high
+     - ss_hot_rc_high
+     - ff_cold
+     - ss_cold_rc_low
+   * - I(ibo), high range
+     - 98.7 uA
+     - 100.5 uA
+     - 105.1 uA
+     - 107.0 uA
+   * - ib_ratio
+     - 3.976
+     - 3.976
+     - 3.976
+     - 3.976
+   * - settle_pct, worse of two
+     - 0.0001
+     - 0.005
+     - 0.003
+     - 0.003
+   * - idd_ma (row judged at tt only)
+     - 2.70
+     - 2.57
+     - 2.85
+     - 2.71
+   * - gain below and above vcm
+     - 0.968, 0.968
+     - 0.954, 0.958
+     - 0.968, 0.969
+     - **0.9497**, 0.952
+   * - bw_mhz
+     - 60.5
+     - 57.0
+     - 77.0
+     - 72.2
+   * - overshoot_pct, step up and back
+     - 7.0, 9.2
+     - 9.0, **11.1**
+     - 7.8, **10.7**
+     - **11.0**, **14.3**
+   * - thd_pct
+     - 1.11
+     - 1.27
+     - 0.82
+     - 0.97
+   * - ft_pct, nominal
+     - 0.64
+     - 0.23
+     - 1.05
+     - 0.36
+   * - err_pct (product)
+     - **6.27**
+     - 1.71
+     - 3.72
+     - 3.97
+   * - wide_err_pct (product_wide)
+     - **14.89**
+     - **12.01**
+     - **13.95**
+     - **5.22**
+
+The bias block and its start-up hold at every crossing, and so do THD and bandwidth. The step overshoot misses at three crossings as it does at the five corners (note on the step overshoot after the changes for the hot corners), by most at ss_cold_rc_low, where the low sheet resistance raises the conveyor biases. The voltage gain misses by 0.0003 at ss_cold_rc_low below vcm for the same reason. The product rows follow the squarers' γ as at the five corners. The misses are listed on the pending list.

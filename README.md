@@ -96,6 +96,7 @@ model/atamul.sv is a timed real-number SystemVerilog model of the port matrix fo
     make model-test      # the model's own testbench in Icarus
     make model-records   # the model's long records, doc/model_records.rst, outside CI
     make review   # the review runs of doc/review_runs.rst, outside CI
+    make headroom-table   # the headroom tables of doc/headroom.rst, from the headroom bench at the five corners, outside CI
     make budget   # the gain and offset budget by block, doc/gain_budget.rst, outside CI
     make routes   # the gain routes study on the squarer pair alone, doc/gain_budget.rst, outside CI
     make crossings   # every block's shortest bench at the crossings of the specification's ranges, outside CI
