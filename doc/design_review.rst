@@ -236,7 +236,7 @@ The drawn core (squarer pair and output mirror extracted) was reviewed against i
    * - R22
      - At 1.62 V and 85 C the cell stops multiplying (crossings: THD 2.96 and 5.85 %, voltage gain 0.903 and 0.546, product error 17.6 and 41.6 % at ss and ff), and no corner looked there.
      - serious
-     - Five corners in the limits file and in both leaf configurations, with ss_hot and ff_hot_low_supply at 1.62 V and 85 C. Every level that a follower or diode sets now comes from a device of the type of the one whose headroom it sets, at its density (headroom document). The squarer pair multiplies again at both hot corners; the rows that still miss there stand on the pending list with their figures.
+     - Five corners in the limits file and in both leaf configurations, with ss_hot and ff_hot_low_supply at 1.62 V and 85 C. The levels of the squarers' shunts, the output mirror's cascodes and the conveyors' pickups now come from diodes or replicas of the devices that they bias (headroom document). The output mirror's triode replica is lvt, not the regular flavour of the sum sources, because a regular one does not fit at 1.62 V. The squarer pair multiplies again at both hot corners; the rows that still miss there stand on the pending list with their figures.
      - every row at the five corners in CI; the headroom row at the five corners
    * - R23
      - Output offset and G-to-Z feedthrough under mismatch are in no budget (6.5 ± 3.8 % and 4.4 ± 2.7 % of full scale over 30 samples at tt).
