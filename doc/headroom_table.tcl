@@ -9,6 +9,8 @@ if {[llength $argv] != 4} {
 }
 lassign $argv run page command commit
 
+source [file join [file dirname [info script]] rst_page.tcl]
+
 set marker ".. The tables below are written by doc/headroom_table.tcl, which make headroom-table runs."
 set end_marker ".. End of the tables written by doc/headroom_table.tcl."
 set corners {tt ss_cold ff_hot ss_hot ff_hot_low_supply}
@@ -65,24 +67,6 @@ proc device {table name} {
     return [dict get $table $name]
 }
 
-proc rst_table {header rows} {
-    set widths {}
-    foreach title $header { lappend widths [string length $title] }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            if {[string length $cell] > [lindex $widths $index]} { lset widths $index [string length $cell] }
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths { string repeat = $width }] " "]
-    set lines [list $rule [string trimright [join [lmap title $header width $widths { format "%-*s" $width $title }] " "]] $rule]
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap cell $row width $widths { format "%-*s" $width $cell }] " "]]
-    }
-    lappend lines $rule
-    return $lines
-}
 
 set out [list $marker "" "From ``$command`` at commit $commit, every leaf as its schematic." ""]
 
@@ -152,13 +136,4 @@ foreach corner $hot {
 lappend out "The output mirror at the two hot corners (mV): the margin of the sum A pickup's source and cascode, and the least of the leaf with its device:" ""
 set out [concat $out [rst_table {Corner Point "xqpa" "xqpca" "least of the leaf"} $rows] [list "" $end_marker]]
 
-set handle [open $page]
-set text [read $handle]
-close $handle
-set begin [string first $marker $text]
-set finish [string first $end_marker $text]
-if {$begin < 0 || $finish < $begin} { error "$page lacks the marker lines of the headroom tables" }
-set text "[string range $text 0 [expr {$begin - 1}]][join $out \n][string range $text [expr {$finish + [string length $end_marker]}] end]"
-set handle [open $page w]
-puts -nonewline $handle $text
-close $handle
+replace_block $page $marker $end_marker $out

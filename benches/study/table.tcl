@@ -10,6 +10,8 @@ if {[llength $argv] < 5} {
 }
 set variants [lassign $argv runs page command commit]
 
+source [file join [file dirname [info script]] .. .. doc rst_page.tcl]
+
 set marker ".. The tables below are written by benches/study/table.tcl, which make routes runs."
 set end_marker ".. End of the tables written by benches/study/table.tcl."
 set corners {tt ss_cold ff_hot ss_hot ff_hot_low_supply}
@@ -315,26 +317,6 @@ foreach variant $variants {
 # ratio, and one of the gate branch at the hot corners
 set titles {a {I_B} b {1.25·I_B} c {unit's gm·U_T/I_D held} d {fixed, 100 or 25 uA} e {fitted gain held}}
 
-proc rst_table {header rows} {
-    set widths {}
-    foreach title $header { lappend widths [string length $title] }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            if {[string length $cell] > [lindex $widths $index]} { lset widths $index [string length $cell] }
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths { string repeat = $width }] " "]
-    set lines [list $rule]
-    lappend lines [join [lmap title $header width $widths { format "%-*s" $width $title }] " "]
-    lappend lines $rule
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap cell $row width $widths { format "%-*s" $width $cell }] " "]]
-    }
-    lappend lines $rule
-    return $lines
-}
 
 set out [list $marker "" "From ``$command`` at commit $commit, on the squarer pair of that commit and the study copies of it. Each cell gives the worst product error of the pair alone over the grid (k = ±0.5 and ±1), with the gain error of the least-squares fit in parentheses, both in % and at the ratio I(ibo)/I_sq of the row, which is chosen per variant, route and range to hold the worst error over the five corners least. \"no I_sq\" marks a corner where the route found no bias in its scan." ""]
 foreach range $ranges {
@@ -376,13 +358,4 @@ lappend out "Gate branch in the high range over the grid, including k = ±2: the
 set out [concat $out [rst_table {Variant Route "ss_hot gate, margin" "ss_hot least" "ff_hot_low_supply gate, margin" "ff_hot_low_supply least"} $rows]]
 lappend out "" $end_marker
 
-set handle [open $page]
-set text [read $handle]
-close $handle
-set begin [string first $marker $text]
-set finish [string first $end_marker $text]
-if {$begin < 0 || $finish < $begin} { error "$page lacks the marker lines of the study" }
-set text "[string range $text 0 [expr {$begin - 1}]][join $out \n][string range $text [expr {$finish + [string length $end_marker]}] end]"
-set handle [open $page w]
-puts -nonewline $handle $text
-close $handle
+replace_block $page $marker $end_marker $out
