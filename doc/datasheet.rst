@@ -54,7 +54,7 @@ The pin order is that of the subcircuit atamul and of the symbol xschem/atamul.s
      - low-impedance current input, I_G = k·I(ibo) with \|k\| ≤ 2
    * - z
      - analog out
-     - vcm ± 0.2 V, I_Z moves up to 1.6 % of full scale over it at ss_cold
+     - vcm ± 0.2 V. I_Z moves with the level through R_Z, and at full scale by more than R_Z alone predicts.
      - high-impedance output, I_Z = I_X·I_G/I_B
    * - vcm
      - analog in
@@ -218,7 +218,7 @@ From `signoff run signoff/atamul.toml` at commit 6b4361f for tt and `signoff sim
 
 .. End of the port table written by doc/datasheet_tables.py.
 
-R_G is lower than R_X because the G conveyor carries I_G = I(ibo) at k = 1. R_Z sets how far I_Z moves with the load's level; over vcm ± 0.2 V at ss_cold it moves by up to 1.6 % of full scale at full scale (review runs, section on z compliance).
+R_G is lower than R_X because the G conveyor carries I_G = I(ibo) at k = 1. R_Z sets how far I_Z moves with the load's level; at full scale it moves further than R_Z alone predicts. The review runs' figures for vcm ± 0.2 V at ss_cold (section Z compliance) are from an earlier circuit, and the present circuits exceed them at I_X = −200 uA.
 
 The port bench of the review runs gives, in the high range at k = 1 (``signoff sim signoff/atamul.toml review_ports --corner CORNER``, commit a9bd6c9, before the changes for 1.62 V and 85 C and not run since; extracted), R_Z of the whole cell with its load, V(z) over the current into z for a test voltage in series with the load: 229 kOhm at tt, 278 kOhm at ss_cold and 136 kOhm at ff_hot; and the Y input capacitance, the imaginary part of the y admittance at 1 MHz: 2.5 fF, 3.5 fF and 2.2 fF. The conveyor carries no estimated wire load on its y input, so the route to the pin is not in C_Y.
 
@@ -403,6 +403,8 @@ Every row at each corner, from `signoff run signoff/atamul.toml` at commit 6b436
      - **2.88**
      - -57.4 mV
      - missed, pending
+
+The voltage gain is the secant of each half, from vcm to vcm ± 0.1 V at I_X = 0, and the small-signal gain toward vcm + 0.1 V at 85 C is lower.
 
 The product error in each range, from the product bench's records of the same run (meas/product.tcl over each range's files):
 
@@ -774,7 +776,7 @@ The estimate is ``tclsh doc/area_estimate.tcl 24225.8 8997.6`` at commit 6b4361f
 Comparison with published conveyors
 -----------------------------------
 
-The reference, "A novel current conveyor with high functionality and optimized ports" (A. Mahmoodi and A. Abrishamifar), compares its cell with two earlier conveyors in its Table I. Those figures are published ones, each at its own technology and typical conditions, from other simulators; Atamul's are this project's at tt in the high range.
+The reference, "A novel current conveyor with high functionality and optimized ports" (A. Mahmoodi and A. Abrishamifar), compares its cell with two earlier conveyors in its Table I. Those figures are published ones, each at its own technology and typical conditions, from other simulators; Atamul's are this project's at tt in the high range, taken from this datasheet's tables: THD from the row thd, and the current and voltage bandwidths from the port table (tt, high), all from `signoff run signoff/atamul.toml` at commit 6b4361f (extracted); the supply currents from the table of other figures, ``signoff sim signoff/atamul.toml supply --corner tt`` at commit aa8d780 (extracted), with power as that current times 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -798,22 +800,22 @@ The reference, "A novel current conveyor with high functionality and optimized p
      - 1.3 %
      - not given
      - 1.02 %
-     - 1.09 % (I_X 160 uA at 1 MHz, k = 1)
+     - 1.21 % (I_X 160 uA at 1 MHz, k = 1)
    * - power
      - 6.6 mW
      - 5.02 mW
      - 1.71 mW
-     - 4.42 mW (2.45 mA; 1.71 mW in the low range)
+     - 4.63 mW (2.57 mA; 1.84 mW, 1.02 mA, in the low range)
    * - current bandwidth
      - 100 MHz
      - 204.5 MHz
      - 574 MHz
-     - 61.4 MHz (X to Z, k = 1, loaded by the next tile's X)
+     - 59.8 MHz (X to Z, k = 1, I_X = 0, loaded by the next tile's X)
    * - voltage bandwidth
      - 0.2 GHz
      - 2.05 GHz
      - 4.67 GHz
-     - 62.9 MHz (Y to X through 1 kOhm, x returned through the previous tile's network)
+     - 64.0 MHz (Y to X through 1 kOhm, x returned through the previous tile's network)
    * - current dynamic range
      - ±200 uA
      - ±392 uA

@@ -10,7 +10,8 @@ between each pair of marker lines below. They are
   - from the model bench runs: the bias and port figures in each range at each corner, and the
     model's parameters and its agreement with the cell at each corner;
   - every row of the specification and of the project at each corner, with its limit, its margin
-    (positive when met) and its status, from spec/values.csv and the pending list;
+    (positive when met) and its status, from spec/values.csv and the pending list, followed by how
+    the voltage gain row is read;
   - the product error in each range at each corner, by meas/product.tcl on the product bench's
     records of the run;
   - the X feedthrough, the output offset and the G-to-Z feedthrough in each range over the
@@ -261,6 +262,7 @@ def main():
     count, samples = sample_table(run)
     out = [BEGIN, "", f"Every row at each corner, from {words}. A figure that misses its limit is in bold; the least margin is the limit less the worst figure, negative when missed.", ""]
     out += row_table(run)
+    out += ["", "The voltage gain is the secant of each half, from vcm to vcm ± 0.1 V at I_X = 0, and the small-signal gain toward vcm + 0.1 V at 85 C is lower."]
     out += ["", f"The product error in each range, from the product bench's records of the same run (meas/product.tcl over each range's files):", ""]
     out += product_table(run)
     out += ["", f"X feedthrough, output offset and G-to-Z feedthrough over the {count} mismatch samples at tt of the same run (the feedthrough bench's figures of each sample; σ with n − 1):", ""]

@@ -361,7 +361,7 @@ Z compliance (R10)
      - −203.10 uA
      - 1.60 %
 
-Both miss the 1 %. The change is twice what R_Z at I_X = 0 predicts (0.72 % over 0.4 V), because at full scale the z mirrors carry more current. A scratch sweep in 0.1 V steps at +200 uA gave about 150 kOhm in the middle of the range and a steeper slope toward vcm − 0.2 V. The run was made at ss_cold alone.
+These figures, 1.45 % and 1.60 %, were measured at commit 054f4ad on the schematic, before the changes for 1.62 V and 85 C, and the run has not been made since. The present circuits move I_Z by more than 1.6 % at −200 uA. Both miss the 1 %. At commit 054f4ad the change was twice what R_Z at I_X = 0 predicts (0.72 % over 0.4 V), because at full scale the z mirrors carry more current. A scratch sweep in 0.1 V steps at +200 uA gave about 150 kOhm in the middle of the range and a steeper slope toward vcm − 0.2 V. The run was made at ss_cold alone.
 
 Port impedances (R16)
 ---------------------
