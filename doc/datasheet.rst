@@ -54,7 +54,7 @@ The pin order is that of the subcircuit atamul and of the symbol xschem/atamul.s
      - low-impedance current input, I_G = k·I(ibo) with \|k\| ≤ 2
    * - z
      - analog out
-     - vcm ± 0.2 V. I_Z moves with the level through R_Z, and at full scale by more than R_Z alone predicts.
+     - vcm ± 0.2 V. I_Z moves with the level through R_Z, and at full scale by more than R_Z alone predicts: up to 2.02 % of full scale at ss_cold (text under the port table).
      - high-impedance output, I_Z = I_X·I_G/I_B
    * - vcm
      - analog in
@@ -218,7 +218,7 @@ From `signoff run signoff/atamul.toml` at commit 6b4361f for tt and `signoff sim
 
 .. End of the port table written by doc/datasheet_tables.py.
 
-R_G is lower than R_X because the G conveyor carries I_G = I(ibo) at k = 1. R_Z sets how far I_Z moves with the load's level; at full scale it moves further than R_Z alone predicts. The review runs' figures for vcm ± 0.2 V at ss_cold (section Z compliance) are from an earlier circuit, and the present circuits exceed them at I_X = −200 uA.
+R_G is lower than R_X because the G conveyor carries I_G = I(ibo) at k = 1. R_Z sets how far I_Z moves with the load's level; at full scale it moves further than R_Z alone predicts. Over vcm ± 0.2 V at ss_cold, k = 1, high range, I_Z moves by 1.59 % of full scale at I_X = +200 uA and 2.02 % at −200 uA (``signoff sim signoff/atamul.toml review_zsweep --corner ss_cold -j 1`` at commit d794d13, with the squarer pair and the output mirror extracted; review runs, section Z compliance).
 
 The port bench of the review runs gives, in the high range at k = 1 (``signoff sim signoff/atamul.toml review_ports --corner CORNER``, commit a9bd6c9, before the changes for 1.62 V and 85 C and not run since; extracted), R_Z of the whole cell with its load, V(z) over the current into z for a test voltage in series with the load: 229 kOhm at tt, 278 kOhm at ss_cold and 136 kOhm at ff_hot; and the Y input capacitance, the imaginary part of the y admittance at 1 MHz: 2.5 fF, 3.5 fF and 2.2 fF. The conveyor carries no estimated wire load on its y input, so the route to the pin is not in C_Y.
 

@@ -63,7 +63,7 @@ Findings
    * - R10
      - z cannot comply over vcm ± 0.3 V.
      - minor
-     - z complies over vcm ± 0.2 V in the pin table. The output mirror's cascode bias was raised. The sweep of the load level over vcm ± 0.2 V at ss_cold moved I_Z by 1.45 % (+200 uA) and 1.60 % (−200 uA) of full scale at commit 054f4ad against the 1 % asked; the present circuits move it by more than 1.6 % at −200 uA. The case stands on the pending list.
+     - z complies over vcm ± 0.2 V in the pin table. The output mirror's cascode bias was raised. The sweep of the load level over vcm ± 0.2 V at ss_cold moved I_Z by 1.45 % (+200 uA) and 1.60 % (−200 uA) of full scale at commit 054f4ad against the 1 % asked, and 1.59 % and 2.02 % on the extracted core at commit d794d13 (review runs, section Z compliance). The case stands on the pending list.
      - z sweep (R10) at ss_cold; headroom run (R2)
    * - R11
      - vgain prints two half-range gains under one name.

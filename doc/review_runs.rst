@@ -343,7 +343,27 @@ I_B spans 0.80 to 1.38 of its typical value. With the ibo pin anywhere from 0.4 
 Z compliance (R10)
 ------------------
 
-``make review-zsweep`` (``signoff sim signoff/atamul.toml review_zsweep --corner ss_cold --schematic``, commit 054f4ad) holds k = 1 and I_X at +200 uA and then −200 uA, and moves the level of the load at z by the DC value of the fixture's sense source, which lies in series with the load's x port. It reads I_Z where v(z) − vcm crosses ±0.2 V and prints the span of I_Z over that range in % of full scale. The design review asks for under 1 %.
+The z sweep, benches/review/atamul_zsweep.sp, holds k = 1 and I_X at +200 uA and then −200 uA, and moves the level of the load at z by the DC value of the fixture's sense source, which lies in series with the load's x port. It reads I_Z where v(z) − vcm crosses ±0.2 V and prints the span of I_Z over that range in % of full scale. The design review asks for under 1 %.
+
+The present circuits (``signoff sim signoff/atamul.toml review_zsweep --corner ss_cold -j 1`` at commit d794d13, with the squarer pair and the output mirror extracted; the circuits are those of the commits since):
+
+.. list-table::
+   :header-rows: 1
+
+   * - I_X
+     - I_Z at vcm + 0.2 V
+     - I_Z at vcm − 0.2 V
+     - change
+   * - +200 uA
+     - 201.46 uA
+     - 198.28 uA
+     - 1.59 %
+   * - −200 uA
+     - −202.15 uA
+     - −206.20 uA
+     - 2.02 %
+
+The first run, ``make review-zsweep`` (``signoff sim signoff/atamul.toml review_zsweep --corner ss_cold --schematic``) at commit 054f4ad, on the schematic and before the changes for 1.62 V and 85 C:
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +381,7 @@ Z compliance (R10)
      - −203.10 uA
      - 1.60 %
 
-These figures, 1.45 % and 1.60 %, were measured at commit 054f4ad on the schematic, before the changes for 1.62 V and 85 C, and the run has not been made since. The present circuits move I_Z by more than 1.6 % at −200 uA. Both miss the 1 %. At commit 054f4ad the change was twice what R_Z at I_X = 0 predicts (0.72 % over 0.4 V), because at full scale the z mirrors carry more current. A scratch sweep in 0.1 V steps at +200 uA gave about 150 kOhm in the middle of the range and a steeper slope toward vcm − 0.2 V. The run was made at ss_cold alone.
+Every figure misses the 1 %. At commit 054f4ad the change was twice what R_Z at I_X = 0 predicts (0.72 % over 0.4 V), because at full scale the z mirrors carry more current. A scratch sweep in 0.1 V steps at +200 uA gave about 150 kOhm in the middle of the range and a steeper slope toward vcm − 0.2 V. The run was made at ss_cold alone.
 
 Port impedances (R16)
 ---------------------
